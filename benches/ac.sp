@@ -1,0 +1,21 @@
+leeshift ac: closed-loop -3 dB bandwidth at a gain of 10
+.include benches/macro_fixture.inc
+Xdut vdd_pin 0 inp inn ref out pd leeshift
+
+Vsup vdd_src 0 {vdd}
+Rsup vdd_src vdd_feed 1
+Vpd pd_src 0 0
+Vinp inp_src 0 DC {vdd/2} AC 0.5
+Vinn inn_src 0 DC {vdd/2} AC 0.5 180
+
+.control
+ac dec 50 100 100meg
+let gain_db = db(v(out))
+meas ac gain_lf_db find gain_db at=100
+let target = gain_lf_db - 3
+meas ac f3db when gain_db=target fall=1
+let bw_mhz = f3db/1e6
+echo "bw_mhz = $&bw_mhz"
+echo "gain_lf_db = $&gain_lf_db"
+.endc
+.end

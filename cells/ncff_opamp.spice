@@ -1,0 +1,66 @@
+.subckt ncff_opamp VDD VSS INP INN OUT IBIAS PD PDB
+
+* BIAS
+* IBIAS is sunk into this diode. Unit current 2.5 uA in w=4 l=2.
+XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB1 IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* FIRST STAGE
+* pair 160 um2 a device for offset, weak inversion
+XM1 n1 INP tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2 m1 INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* mirror 112 um2, long for gain
+XM3 m1 m1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM4 n1 m1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XM5 tail1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 ; 2 uA
+
+* Cn1 returns to VDD so that the driver gate follows the supply.
+XCN1A n1 VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+XCN1B n1 VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+* SECOND STAGE
+XM6 OUT n1 vddh VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58 ; vdsat below 0.1 V at ss with 46 uA
+XM7 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 40 uA
+
+* FEEDFORWARD OTA
+XM11 fa INP tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM12 fb INN tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM13 tail3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; 17.5 uA
+XM14 fa fa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.75 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XM15 fb fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.75 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XM16 fc fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.75 ad=4.93 as=4.93 pd=34.58 ps=34.58
+XM17 fc fc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* B = 4 into OUT
+XM18 OUT fa vddh VDD sky130_fd_pr__pfet_01v8_lvt w=68 l=0.75 ad=19.72 as=19.72 pd=136.58 ps=136.58
+XM19 OUT fc VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* OUTPUT HEADER
+* The lvt output devices alone would leak near 1 nA a square at ff and 85 C, so a standard-threshold header opens their source in power-down.
+XMH vddh PD VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+
+* POWER-DOWN CLAMPS
+XMP1 n1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 m1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP3 fa PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP4 fb PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WAKE-UP AID
+* After PD falls, a diode replica of the driver at 1/16 of its size and current holds n1 near its operating level until the delay node crosses the inverter threshold (about 2 us).
+XMR1 nr nr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XMR2 nr IBIAS sr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMR5 sr wake VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3 nr wakeb n1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMR4 nr wake n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* delay
+XRW PDB delay VSS sky130_fd_pr__res_high_po w=0.35 l=800
+XCW1 VDD delay VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCW2 VDD delay VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCW3 VDD delay VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* slow first inverter to limit crossing current
+XMW1 wake delay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMW2 wake delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMW3 wakeb wake VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMW4 wakeb wake VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends ncff_opamp
