@@ -10,13 +10,11 @@ Vinn inn_src 0 DC {vdd/2} AC 0.5 180
 
 .control
 ac lin 1 100 100
-let adm = abs(v(out))
 alter @vinn[acphase] = 0
 alter @vinp[acmag] = 1
 alter @vinn[acmag] = 1
 ac lin 1 100 100
-let acm = abs(v(out))
-let cmrr_db = db(adm[0]/acm[0])
+let cmrr_db = db(ac1.v(out)/ac2.v(out))
 echo "cmrr_db = $&cmrr_db"
 .endc
 .end

@@ -3,7 +3,8 @@ leeshift emi: direct power injection of 200 mV peak at 13.56 MHz on the VDD pin,
 Xdut vdd_pin 0 inp inn ref out pd leeshift
 
 * BIAS TEE: 10 uH with Q = 30 at 13.56 MHz, DC block 6.8 nF, RF source 50 Ohm
-Vsup vdd_src 0 PWL(0 0 1u {vdd})
+* DC supply, so the AC run sees the macro biased; the transient starts from the same point
+Vsup vdd_src 0 {vdd}
 Lbt vdd_src vdd_feed 10u
 Rbt vdd_src vdd_feed 25.6k
 Vrf rf_src 0 DC 0 AC 1 SIN(0 0 13.56meg 20u)
@@ -15,6 +16,10 @@ Vinp inp_src 0 {vdd/2}
 Vinn inn_src 0 {vdd/2}
 Vpd pd_src 0 0
 
+* Peak at the pin and the largest time step, changed only for the measurability runs
+.param emi_peak=0.2 emi_step=1.5n
+.csparam emi_peak={emi_peak} emi_step={emi_step}
+
 .options reltol=1e-5 vntol=1u
 .save v(out) v(xdut.v1) i(vamm) v(vdd_pin) v(xdut.xbias.su_a) v(xdut.xbias.su_b)
 
@@ -22,18 +27,20 @@ Vpd pd_src 0 0
 * Source amplitude for 200 mV peak at the pin, from an AC run at the operating point
 ac lin 1 13.56meg 13.56meg
 let pin_gain = abs(v(vdd_pin))
-let rf_amp = 0.2/pin_gain[0]
+let rf_amp = emi_peak/pin_gain
 alter @vrf[sin] = [ 0 $&rf_amp 13.56meg 20u ]
 
+* The start-up branch resistor is 47.6 kOhm at tt and within 11 % of it at ss and ff
+
 * Baseline 12 to 20 us, interferer from 20 us, end window 30 to 40 us
-tran 1n 40u 0 1.5n
+tran 1n 40u 0 $&emi_step
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 let out = v(out)
 let v1 = v(xdut.v1)
 let idd = i(vamm)
-let isu = (v(xdut.xbias.su_a) - v(xdut.xbias.su_b))/RSU_PLACEHOLDER
+let isu = (v(xdut.xbias.su_a) - v(xdut.xbias.su_b))/47.6k
 let vpin = v(vdd_pin)
 wrdata emi.dat out v1 idd isu vpin
 .endc

@@ -23,11 +23,12 @@ Vinn inn_src 0 PWL(0 {cm+0.025} 40u {cm+0.025} 40.1u {cm+0.0125} 55u {cm+0.0125}
 tran 20n 100u 0 100n
 
 * OUT - REF at the end of each hold
-meas tran d1 avg v(out,ref) from=39u to=40u
-meas tran d2 avg v(out,ref) from=54u to=55u
-meas tran d3 avg v(out,ref) from=69u to=70u
-meas tran d4 avg v(out,ref) from=84u to=85u
-meas tran d5 avg v(out,ref) from=99u to=100u
+let out_ref = v(out) - v(ref)
+meas tran d1 avg out_ref from=39u to=40u
+meas tran d2 avg out_ref from=54u to=55u
+meas tran d3 avg out_ref from=69u to=70u
+meas tran d4 avg out_ref from=84u to=85u
+meas tran d5 avg out_ref from=99u to=100u
 
 let vid = vector(5)
 let vid[0] = -0.05

@@ -11,9 +11,10 @@ Vinn inn_src 0 {vdd/2-0.025}
 Vpd pd_src 0 0
 
 .save v(out) v(ref)
+.tran 100n {1u+ramp+40u} 0 1u
 
 .control
-tran 100n {1u+ramp+40u} 0 1u
+run
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

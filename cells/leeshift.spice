@@ -19,6 +19,5 @@ Cw_ib1 ib1 VSS 5f   $ estimate
 Cw_ib2 ib2 VSS 5f   $ estimate
 Cw_pd pd_buf VSS 10f    $ estimate
 Cw_pdb pdb_buf VSS 10f  $ estimate
-Cw_out OUT VSS 10f  $ estimate
 
 .ends leeshift

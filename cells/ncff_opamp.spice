@@ -1,7 +1,7 @@
 .subckt ncff_opamp VDD VSS INP INN OUT IBIAS PD PDB
 
 * BIAS
-* IBIAS is sunk into this diode. Unit current 2.5 uA in w=4 l=2.
+* IBIAS is sunk into this diode, so the unit is 2.5 uA in w=4 l=2.
 XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB1 IBIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -12,20 +12,21 @@ XM2 m1 INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58
 * mirror 112 um2, long for gain
 XM3 m1 m1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XM4 n1 m1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XM5 tail1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 ; 2 uA
+XM5 tail1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 2 uA
 
 * Cn1 returns to VDD so that the driver gate follows the supply.
 XCN1A n1 VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 XCN1B n1 VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
 * SECOND STAGE
-XM6 OUT n1 vddh VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58 ; vdsat below 0.1 V at ss with 46 uA
-XM7 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; 40 uA
+* The driver is wide so that it stays near weak inversion with OUT 0.16 V under VDD at ss. Its gate adds about 3.5 pF to Cn1.
+XM6 OUT n1 vddh VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
+XM7 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=4 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 50 uA, long for gain
 
 * FEEDFORWARD OTA
 XM11 fa INP tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM12 fb INN tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM13 tail3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; 17.5 uA
+XM13 tail3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 17.5 uA
 XM14 fa fa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.75 ad=4.93 as=4.93 pd=34.58 ps=34.58
 XM15 fb fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.75 ad=4.93 as=4.93 pd=34.58 ps=34.58
 XM16 fc fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.75 ad=4.93 as=4.93 pd=34.58 ps=34.58
@@ -35,8 +36,8 @@ XM18 OUT fa vddh VDD sky130_fd_pr__pfet_01v8_lvt w=68 l=0.75 ad=19.72 as=19.72 p
 XM19 OUT fc VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * OUTPUT HEADER
-* The lvt output devices alone would leak near 1 nA a square at ff and 85 C, so a standard-threshold header opens their source in power-down.
-XMH vddh PD VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* The lvt output devices alone would leak about 1 nA a square at ff and 85 C, so a standard-threshold header opens their sources in power-down.
+XMH vddh PD VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
 
 * POWER-DOWN CLAMPS
 XMP1 n1 PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -45,22 +46,24 @@ XMP3 fa PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 XMP4 fb PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WAKE-UP AID
-* After PD falls, a diode replica of the driver at 1/16 of its size and current holds n1 near its operating level until the delay node crosses the inverter threshold (about 2 us).
-XMR1 nr nr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+* After PD falls, a diode replica of the driver at 1/23 of its size and 2.5 uA holds n1 near its operating level.
+XMR1 nr nr VDD VDD sky130_fd_pr__pfet_01v8_lvt w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XMR2 nr IBIAS sr VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMR5 sr wake VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3 nr wakeb n1 VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMR4 nr wake n1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* delay
-XRW PDB delay VSS sky130_fd_pr__res_high_po w=0.35 l=800
-XCW1 VDD delay VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCW2 VDD delay VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCW3 VDD delay VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* slow first inverter to limit crossing current
-XMW1 wake delay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMW2 wake delay VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMW3 wakeb wake VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMW4 wakeb wake VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* window timer
+* The timer runs on IBIAS rather than on an RC from PD, so the window opens when the bias arrives however late the bias cell starts. It lasts C VDD / 2 / 2.5 uA, about 2 us.
+XMW0 hold PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMW5 hold IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA
+XCW1 VSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCW2 VSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCW3 VSS hold VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* slow first inverter to limit its crossing current
+XMW1 wakeb hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMW2 wakeb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMW3 wake wakeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMW4 wake wakeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends ncff_opamp

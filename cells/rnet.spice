@@ -28,12 +28,20 @@ XR4H r4_7 r4_8 VSS sky130_fd_pr__res_high_po w=2.85 l=86.5
 XR4I r4_8 OUT  VSS sky130_fd_pr__res_high_po w=2.85 l=86.5
 
 * C1 AT V1
-* Five 0.8 pF plates give 4.0 pF at tt. Each plate stays within the kit's 20 um capm size rule, and the bottom plate (c1) goes to VSS to keep its substrate capacitance off V1.
+* Twelve 0.8 pF plates give 9.7 pF at tt, the least that holds A1's margin near 60 degrees at ss.
+* Each plate stays within the kit's 20 um capm size rule, and the bottom plate (c1) goes to VSS to keep its substrate capacitance off V1.
 XC1A V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 XC1B V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 XC1C V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 XC1D V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 XC1E V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XC1F V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XC1G V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XC1H V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XC1I V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XC1J V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XC1K V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+XC1L V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
 
 * WIRE LOAD ESTIMATES
 CWFB1 FB1 VSS 5f  $ estimated strap to the A1 input pair

@@ -6,60 +6,111 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "design" / "headroom.sp"
+RUN_DECK = ROOT / "build" / "headroom" / "headroom.sp"
 MARGIN_V = 0.05
 FIELDS = ("vds", "vdsat", "vgs", "id")
 
+# Devices that work as switches, logic, capacitors or start-up aids. They sit in
+# triode or off at this operating point by design, so the margin is printed but not judged.
+NOT_SATURATED = {
+    "ncff_opamp": {
+        "xmb1": "power-down clamp", "xmh": "output header switch",
+        "xmp1": "power-down clamp", "xmp2": "power-down clamp", "xmp3": "power-down clamp", "xmp4": "power-down clamp",
+        "xmr1": "wake-up replica, idle after the window", "xmr2": "wake-up replica, idle after the window",
+        "xmr3": "wake-up switch", "xmr4": "wake-up switch", "xmr5": "wake-up switch",
+        "xmw0": "timer reset switch", "xmw5": "timer current, done after the window",
+        "xcw1": "MOS capacitor", "xcw2": "MOS capacitor", "xcw3": "MOS capacitor",
+        "xmw1": "timer inverter", "xmw2": "timer inverter", "xmw3": "timer inverter", "xmw4": "timer inverter",
+    },
+    "bias": {
+        "xmip1": "power-down inverter", "xmin1": "power-down inverter",
+        "xmip2": "power-down inverter", "xmin2": "power-down inverter",
+        "xmpua": "start-up pull-up chain", "xmpub": "start-up pull-up chain",
+        "xmpuc": "start-up pull-up chain", "xmpud": "start-up pull-up chain",
+        "xmns": "start-up sense sink", "xmsu": "start-up device, off", "xmen": "start-up enable switch",
+        "xmcp": "power-down clamp", "xmcn": "power-down clamp", "xmcs": "power-down clamp",
+        "xcp": "MOS capacitor",
+    },
+    "out_hold": {"xmn": "output hold switch, off", "xmp": "output hold switch, off"},
+}
 
-def run_ngspice():
-    result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=ROOT, capture_output=True, text=True, timeout=600)
-    if result.returncode != 0:
-        sys.exit(f"headroom: ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return result.stdout
+
+def subcircuits():
+    """Maps each cell in cells/ to its instance lines as (name, cell or model)."""
+    cells = {}
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        current = None
+        for line in path.read_text().splitlines():
+            words = re.split(r"[$;]", line, maxsplit=1)[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = words[1].lower()
+                cells[current] = []
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current and words[0][0] in "xX":
+                target = [word for word in words[1:] if "=" not in word][-1]
+                cells[current].append((words[0].lower(), target.lower()))
+    return cells
 
 
-def parse_show(text):
-    """Reads the column blocks of 'show m : ...' into {device: {field: value}}."""
-    devices = {}
-    names = []
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "device":
-            names = words[1:]
-            for name in names:
-                devices.setdefault(name, {})
-        elif words[0] in FIELDS and names:
-            if len(words) != len(names) + 1:
-                sys.exit(f"headroom: unparsed line: {line!r}")
-            for name, value in zip(names, words[1:]):
-                devices[name][words[0]] = float(value)
-    if not devices:
-        sys.exit("headroom: no device found in the ngspice output")
-    for name, values in devices.items():
-        missing = [field for field in FIELDS if field not in values]
-        if missing:
-            sys.exit(f"headroom: {name} lacks {', '.join(missing)}")
-    return devices
+def mosfets(cells, cell, path):
+    """Yields (cell, instance path, device name, ngspice name) for every MOSFET below cell."""
+    for name, target in cells.get(cell, []):
+        if target in cells:
+            yield from mosfets(cells, target, f"{path}.{name}")
+        elif re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", target):
+            yield cell, f"{path}.{name}", name, f"m.{path}.{name}.m{target}"
+
+
+def run(devices):
+    lines = DECK.read_text().splitlines()
+    end = next(index for index, line in enumerate(lines) if line.strip() == ".endc")
+    prints = [f"print @{ngspice_name}[{field}]" for _, _, _, ngspice_name in devices for field in FIELDS]
+    RUN_DECK.parent.mkdir(parents=True, exist_ok=True)
+    RUN_DECK.write_text("\n".join(lines[:end] + prints + lines[end:]) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(RUN_DECK)], cwd=ROOT, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0 or "error" in result.stdout.lower():
+        sys.exit(f"headroom: ngspice failed:\n{result.stdout[-3000:]}{result.stderr[-2000:]}")
+    values = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"\s*@(\S+)\[(\w+)\]\s*=\s*(\S+)\s*", line)
+        if match:
+            values[(match[1], match[2])] = float(match[3])
+    return values
 
 
 def main():
-    devices = parse_show(run_ngspice())
+    cells = subcircuits()
+    devices = list(mosfets(cells, "leeshift", "xdut"))
+    if not devices:
+        sys.exit("headroom: no MOSFET found under the leeshift subcircuit")
+    values = run(devices)
+
     rows = []
-    for name, values in devices.items():
-        margin = abs(values["vds"]) - abs(values["vdsat"])
-        rows.append((margin, name, values))
+    for cell, path, name, ngspice_name in devices:
+        try:
+            vds, vdsat, vgs, current = (values[(ngspice_name, field)] for field in FIELDS)
+        except KeyError:
+            sys.exit(f"headroom: ngspice printed no operating point for {ngspice_name}")
+        margin = abs(vds) - abs(vdsat)
+        role = NOT_SATURATED.get(cell, {}).get(name, "")
+        rows.append((role != "", margin, path, vds, vdsat, vgs, current, role))
     rows.sort()
-    print("| Device | vds (V) | vdsat (V) | vgs (V) | id (uA) | vds - vdsat (mV) | |")
+
+    print("| Device | vds (V) | vdsat (V) | vgs (V) | id (uA) | vds - vdsat (mV) | Note |")
     print("|---|---|---|---|---|---|---|")
-    for margin, name, values in rows:
-        flag = "" if margin >= MARGIN_V else "below 50 mV"
-        short = re.sub(r"\.m?sky130_fd_pr__\w+$", "", name).removeprefix("m.")
-        print(f"| {short} | {values['vds']:.3f} | {values['vdsat']:.3f} | {values['vgs']:.3f} "
-              f"| {1e6 * values['id']:.3f} | {1000 * margin:.0f} | {flag} |")
-    short_count = sum(1 for margin, _, _ in rows if margin < MARGIN_V)
-    print(f"\n{len(rows)} devices, {short_count} below {1000 * MARGIN_V:.0f} mV.")
+    for exempt, margin, path, vds, vdsat, vgs, current, role in rows:
+        note = role or ("below 50 mV" if margin < MARGIN_V else "")
+        print(f"| {path.removeprefix('xdut.')} | {vds:.3f} | {vdsat:.3f} | {vgs:.3f} | {1e6 * current:.3f} "
+              f"| {1000 * margin:.0f} | {note} |")
+    judged = [row for row in rows if not row[0]]
+    short = [row for row in judged if row[1] < MARGIN_V]
+    print(f"\n{len(rows)} MOSFETs, {len(judged)} judged, {len(short)} of them below {1000 * MARGIN_V:.0f} mV; "
+          f"least judged margin {1000 * min(row[1] for row in judged):.0f} mV.")
+    return 1 if short else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

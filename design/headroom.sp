@@ -16,6 +16,6 @@ Vinn inn_src 0 0.81
 
 .control
 tran 20n 40u 0 100n
-show m : vds vdsat vgs id
+
 .endc
 .end

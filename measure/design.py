@@ -2,8 +2,8 @@ from measure.waveform import MeasureError
 
 GAIN = 10.0   # 1 + R4/R3
 
-# VDD current of the macro at each corner, uA
-IDD_DESIGN_UA = {"tt": 280.0, "ss": 250.0, "ff": 320.0}
+# VDD current of the macro at each corner, uA, from the supply bench on the schematic
+IDD_DESIGN_UA = {"tt": 267.0, "ss": 211.0, "ff": 338.0}
 
 
 def design_idd_ua(corner):

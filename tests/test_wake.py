@@ -2,9 +2,11 @@ import shutil
 
 import numpy as np
 import pytest
+
 from conftest import CASES, assert_failed, run_cli, uneven_time, with_knots, write_wave
 
 from measure import wake
+from measure.design import IDD_DESIGN_UA
 
 RELEASE = 5e-6
 REF = 0.9
@@ -65,9 +67,9 @@ def test_dead_macro_fails(tmp_path, run_module):
     assert_failed(run_module(wake, tmp_path, "--release", "5u", "--vstep", "-50m", "--corner", "tt"), "not alive")
 
 
-@pytest.mark.parametrize("idd, alive", [(139e-6, False), (141e-6, True), (419e-6, True), (421e-6, False)])
-def test_liveness_limits(tmp_path, run_module, idd, alive):
-    write_wake(tmp_path, idd=idd)
+@pytest.mark.parametrize("share, alive", [(0.49, False), (0.51, True), (1.49, True), (1.51, False)])
+def test_liveness_limits(tmp_path, run_module, share, alive):
+    write_wake(tmp_path, idd=share * IDD_DESIGN_UA["tt"] * 1e-6)
     result = run_module(wake, tmp_path, "--release", "5u", "--vstep", "-50m", "--corner", "tt")
     assert (result.code == 0) == alive, result.err
 

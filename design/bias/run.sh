@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs one bias or out_hold testbench at one corner: run.sh DECK tt|ss|ff
 set -eu
 deck=${1:?usage: run.sh DECK tt|ss|ff}
 corner=${2:?usage: run.sh DECK tt|ss|ff}
@@ -13,3 +12,4 @@ sed -e "s|@HEADER@|$root/build/corner/$corner.spice|" -e "s|@CELLS@|$root/cells|
 cd "$out"
 ngspice -b "$deck.spice" > "$deck.log" 2>&1 || { tail -20 "$deck.log" >&2; exit 1; }
 grep -o 'RESULT.*' "$deck.log" | tr -d '"' | sed "s/^RESULT/$corner $deck/"
+! grep -q 'RESULT dead' "$deck.log"

@@ -1,7 +1,9 @@
 * Two op-amps in the macro's connection, with ideal bias, inputs and REF.
 * A1 and A2 outputs each pass a 0 V ammeter and a 0 V series source, so either loop can be broken by double injection.
 
-.param vcm={vdd/2} vid=0 ib=2.5u vpd=0 vdd_dc={vdd} v1shift=0 c1=4p
+.param vcm={vdd/2} vid=0 vdd_dc={vdd} v1shift=0 c1=4p
+* PD steps from vpd0 to vpd at tpd, the bias current from ib0 to ib at tpd + tib
+.param vpd0=0 vpd=0 ib0=2.5u ib=2.5u tpd=1u tib=0
 
 * SUPPLY AND INPUTS
 VDD vdd 0 {vdd_dc}
@@ -10,10 +12,11 @@ VINP inp_s 0 {vcm+vid/2}
 VINN inn_s 0 {vcm-vid/2}
 RINP inp_s inp 2.5k
 RINN inn_s inn 2.5k
-VPD pd 0 {vpd}
+VPD pd_s 0 pwl(0 {vpd0} {tpd} {vpd0} {tpd+2n} {vpd})
+RPD pd_s pd 1k
 BPDB pdb 0 v={vdd_dc-v(pd)}
-IB1 vdd ib1 {ib}
-IB2 vdd ib2 {ib}
+IB1 vdd ib1 pwl(0 {ib0} {tpd+tib} {ib0} {tpd+tib+100n} {ib})
+IB2 vdd ib2 pwl(0 {ib0} {tpd+tib} {ib0} {tpd+tib+100n} {ib})
 
 * RESISTOR NETWORK
 * 10 kOhm unit of res_high_po, R1 and R4 nine units in series
@@ -50,5 +53,8 @@ VI2 out a2x dc 0 ac 0
 II2 0 a2x dc 0 ac 0
 
 * LOAD
+* out_hold stands in as a 1 kOhm switch from OUT to REF while PD is high
+SHOLD out ref pd 0 hold
+.model hold sw vt={vdd_dc/2} vh=0.05 ron=1k roff=1e12
 RL out 0 10meg
 CL out 0 10p

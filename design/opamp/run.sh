@@ -18,8 +18,13 @@ for assignment in "$@"; do name=${name}_${assignment//[^A-Za-z0-9]/}; done
   echo ".include $header"
   echo ".include $cell"
   echo ".include $here/macro_harness.inc"
-  for assignment in "$@"; do echo ".param $assignment"; done
-  sed 1d "$here/$deck" | sed "s|@OUT@|$out/$name|g"
+  # overrides go after the deck's own parameters, just above its control block
+  sed 1d "$here/$deck" | while IFS= read -r line; do
+    if [ "$line" = ".control" ]; then
+      for assignment in "$@"; do echo ".param $assignment"; done
+    fi
+    printf '%s\n' "$line"
+  done
 } > "$out/$name.spice"
-ngspice -b "$out/$name.spice" > "$out/$name.log" 2>&1 || { tail -20 "$out/$name.log"; exit 1; }
+(cd "$out" && ngspice -b "$name.spice" > "$name.log" 2>&1) || { tail -20 "$out/$name.log"; exit 1; }
 grep -E '^ *[a-z_0-9]+ *= ' "$out/$name.log" | grep -v -E '^ *(temp|tnom) ' || true

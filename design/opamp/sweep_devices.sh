@@ -8,9 +8,11 @@ here=$(cd "$(dirname "$0")" && pwd)
 header=$here/../../build/corner/$corner.spice
 [ -f "$header" ] || { echo "sweep_devices.sh: run make corners first" >&2; exit 2; }
 mkdir -p "$out"
+supply=$(sed -n 's/^\.param vdd=\([0-9.]*\) vref=\([0-9.]*\)$/\1 \2/p' "$header")
+off_bias=$(echo "$supply" | awk '{print $1 - $2}')
 
 devices="nfet_01v8_lvt pfet_01v8_lvt pfet_01v8"
-lengths="0.5 1 2 4 8"
+lengths="0.5 0.75 1 2 8"
 width=10
 deck=$out/sweep_$corner.spice
 {
@@ -43,6 +45,17 @@ deck=$out/sweep_$corner.spice
       name=${dev}_${l/./p}
       m="@m.x$name.msky130_fd_pr__$dev"
       echo "wrdata $out/${corner}_$name.txt abs(${m}[id]) ${m}[gm] abs(${m}[vdsat]) abs(${m}[vth])"
+    done
+  done
+  # off current at vgs = 0 across the power-down voltage VDD - REF
+  echo "alter VDN dc = $off_bias"
+  echo "alter VDP dc = -$off_bias"
+  echo "op"
+  for dev in $devices; do
+    for l in $lengths; do
+      name=${dev}_${l/./p}
+      echo "let off_$name = abs(@m.x$name.msky130_fd_pr__$dev[id])/($width/$l)*1e9"
+      echo "print off_$name"
     done
   done
   echo "quit"

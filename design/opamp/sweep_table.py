@@ -23,3 +23,16 @@ for dev in devices:
             k = idx[-1]
             print(f"{dev:16s} {l:>3s}  {target:5d}  {ids[k] / squares * 1e9:8.1f}  "
                   f"{vgs[k]:8.3f}  {vdsat[k]:8.3f}  {vth[k]:6.3f}")
+
+off = {}
+with open(f"{out}/sweep_{corner}.log") as log:
+    for line in log:
+        if line.startswith("off_"):
+            name, value = line.split("=")
+            off[name.strip()[4:]] = float(value)
+print(f"corner {corner}, off current at vgs = 0, |vds| = VDD - REF, nA a square")
+for dev in devices:
+    cells = []
+    for l in lengths:
+        cells.append(f"L={l}: {off[dev + '_' + l.replace('.', 'p')]:.3g}")
+    print(f"{dev:16s} " + "  ".join(cells))
