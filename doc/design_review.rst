@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work, by reading and hand calculation, against the
+The architecture was reviewed once before design work, by reading and hand calculation, against the
 specification's limits and the worst corner of each case. Each finding below has its failing case,
 its severity, the fix that the architecture took in, and the test or run that covers it. Figures
 are from the schematic (estimated wire loads), from the runs named in the last column.
