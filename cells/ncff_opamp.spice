@@ -66,4 +66,19 @@ XMW2 wakeb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 XMW3 wake wakeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMW4 wake wakeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* WIRE LOAD ESTIMATES
+Cw_n1 n1 VSS 5f         $ estimate
+Cw_m1 m1 VSS 3f         $ estimate
+Cw_tail1 tail1 VSS 3f   $ estimate
+Cw_fa fa VSS 5f         $ estimate
+Cw_fb fb VSS 5f         $ estimate
+Cw_fc fc VSS 5f         $ estimate
+Cw_tail3 tail3 VSS 5f   $ estimate
+Cw_vddh vddh VSS 10f    $ estimate, wide strap from the header to both output PMOS
+Cw_nr nr VSS 2f         $ estimate
+Cw_sr sr VSS 2f         $ estimate
+Cw_hold hold VSS 2f     $ estimate
+Cw_wake wake VSS 2f     $ estimate
+Cw_wakeb wakeb VSS 2f   $ estimate
+
 .ends ncff_opamp
