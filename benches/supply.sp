@@ -10,6 +10,8 @@ Vinn inn_src 0 {vdd/2}
 * PD asserted at 30 us
 Vpd pd_src 0 PWL(0 0 30u 0 30.002u {vdd})
 
+* Gear integration, because trapezoidal ringing in the pin current swamps the nA power-down current
+.options method=gear
 .save i(vamm)
 
 .control

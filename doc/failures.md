@@ -43,3 +43,9 @@ Each failure met while building the macro, with its cause and fix. Figures are f
 - Seen: 61 to 78 dB over 50 mismatch samples at tt (cmrr bench).
 - Cause: the resistor ratio match. 80 dB needs about 0.1 % at 3 sigma, near 7000 um2 a unit, and the architecture does not chase it.
 - Status: stretch row, printed and gating nothing.
+
+## Power-down current read negative
+
+- Seen: after estimated wire loads were added to the op-amp, the supply bench at tt refused its power-down figure, a mean of -0.011 uA over the last 2 us.
+- Cause: trapezoidal integration rang in the pin current, about +-1 uA from one time point to the next, and a 2 us mean over 21 points of that ringing cannot resolve a current of a few nA.
+- Fix: the supply bench integrates with Gear's method. The ringing is gone (2.50 to 2.65 nA over the window at tt), and the power-down current reads 2.6 nA at tt, 0.9 nA at ss and 92 nA at ff.
