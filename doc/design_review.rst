@@ -22,7 +22,7 @@ are from the schematic (estimated wire loads), from the runs named in the last c
        20 MHz while A2's sits near 0.3 MHz, and one feedforward zero cannot serve both.
      - C1 (kit MIM) from V1 to VSS in rnet. The feedforward zero is placed at or below half of
        A2's loop crossover, with Cn1 to VDD. C1 ended at 9.7 pF, because 4 pF left A1 at 44 to 47
-       degrees (see Design failures).
+       degrees (Design failures, section A1 phase margin with C1 = 4 pF).
      - loop bench at tt, ss and ff in sign-off (pm_a1_deg, pm_a2_deg, fc and t0 of both).
        The run without C1 is not run yet.
    * - R2
@@ -32,15 +32,15 @@ are from the schematic (estimated wire loads), from the runs named in the last c
      - lvt PMOS in the signal path (device sweeps showed 1.21 to 1.26 V source-gate for the
        standard device at ss). Standard-threshold header on the output devices for the
        power-down leakage.
-     - ``make headroom`` (recorded in Headroom at the ripple trough): every judged device keeps
+     - ``make headroom`` (Verification notes, section Headroom at the ripple trough): every judged device keeps
        at least 158 mV. powerdown_current in the supply bench at ff.
    * - R3
      - serious
      - dcgain and function at ss, 1.62 V, vid = +50 mV with +6 mV of offset: OUT must reach
        1.46 V, where the planned output devices clip near 1.42 V.
      - Driver and feedforward output PMOS sized for a saturation voltage of 0.1 V or less there.
-     - dcgain at ss with +6 mV and -6 mV added at INP, outside sign-off (recorded in Limit-case
-       runs). emi at ss with vid = +50 mV is not run yet.
+     - dcgain at ss with +6 mV and -6 mV added at INP, outside sign-off (Verification notes, section
+       Limit-case runs). emi at ss with vid = +50 mV is not run yet.
    * - R4
      - serious
      - Wake-up at ss with vstep = -50 mV: n1 starts at VDD and the first stage slews Cn1 with a
@@ -70,7 +70,7 @@ are from the schematic (estimated wire loads), from the runs named in the last c
      - serious
      - emi and model at every corner: the shift is far below what the default reltol resolves.
      - reltol 1e-5 and vntol 1 uV in the emi bench.
-     - Outside sign-off at tt: step halved, 100 mV and no interferer (recorded in EMI
+     - Outside sign-off at tt: step halved, 100 mV and no interferer (Verification notes, section EMI
        measurability).
    * - R8
      - serious
@@ -92,7 +92,7 @@ are from the schematic (estimated wire loads), from the runs named in the last c
      - CI time: the 1 ms ramp at the emi bench's step alone takes about 17 minutes a corner.
      - Maximum step 1 us during the ramp, breakpoints at its end and 5 ns after. cmrr as an AC
        analysis.
-     - Each bench timed once at tt with ``signoff sim`` (recorded in Bench run times).
+     - Each bench timed once at tt with ``signoff sim`` (Verification notes, section Bench run times).
    * - R11
      - minor
      - Bandwidth stretch row at ss with Gm3 = 0.75 mS.

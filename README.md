@@ -18,7 +18,7 @@ OUT = REF + 10 (INP - INN). Ru is one 10 kOhm res_high_po unit, and all 20 units
 
 ## Results
 
-From the last whole sign-off run, `signoff run signoff/leeshift.toml` on 2026-12-24 at commit a98abe4. Every figure is from the schematic (kit devices with junction areas and estimated wire loads). No block is drawn yet, so no figure is from an extracted layout. Verdict: SIGNOFF OPEN, because the model row is not built.
+From the last whole sign-off run, `signoff run signoff/leeshift.toml` on 2026-12-24 at commit 564ad3c. Every figure is from the schematic (kit devices with junction areas and estimated wire loads). No block is drawn yet, so no figure is from an extracted layout. Verdict: SIGNOFF OPEN, because the model row is not built.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -27,13 +27,13 @@ From the last whole sign-off run, `signoff run signoff/leeshift.toml` on 2026-12
 | gain_low, least chord gain | at least 9.85 | 9.963 | 9.963 | 9.938 | met |
 | gain_high, greatest chord gain | at most 10.15 | 9.967 | 9.967 | 9.950 | met |
 | offset, mean +- 3 sigma of 50 samples (mV) | within +-6 | -3.20 to 3.71 | | | met |
-| pm_a1, A1 phase margin (deg) | at least 55 | 61.4 | 65.4 | 57.7 | met |
-| pm_a2, A2 phase margin (deg) | at least 55 | 94.3 | 92.6 | 95.0 | met |
+| pm_a1, A1 phase margin (deg) | at least 55 | 61.2 | 65.2 | 57.4 | met |
+| pm_a2, A2 phase margin (deg) | at least 55 | 94.2 | 92.6 | 94.9 | met |
 | emi_dc_shift, input-referred (mV) | within +-10 | -0.0023 | -0.0020 | -0.0016 | met |
 | supply_current (uA) | at most 360 | 266.7 | | | met |
-| powerdown_current (uA) | at most 1 | | | 0.079 | met |
-| wake, vstep = +-50 mV (us) | at most 20 | 3.9 to 4.1 | 5.2 to 5.5 | 3.3 to 3.9 | met |
-| startup_time, 1 us and 1 ms ramps (us) | at most 20 | 3.8 and 0 | 9.0 and 0 | 2.2 and 0 | met |
+| powerdown_current (uA) | at most 1 | | | 0.092 | met |
+| wake, vstep = +-50 mV (us) | at most 20 | 3.9 to 4.1 | 5.2 to 5.5 | 3.3 to 3.8 | met |
+| startup_time, 1 us and 1 ms ramps (us) | at most 20 | 3.9 and 0 | 9.3 and 0 | 2.4 and 0 | met |
 | startup_level (mV) | within +-50 | -1.7 | -2.1 | -1.9 | met |
 | model_agreement (dB) | within +-3 | | | | open, the model is not built |
 | bandwidth, stretch (MHz) | at least 1 | 0.75 | 0.70 | 0.83 | missed, stretch |

@@ -1,6 +1,6 @@
 # Verification notes
 
-These are the runs made outside sign-off, each with the command that made it. Every figure is from the schematic with estimated wire loads, on the circuits of commit a98abe4.
+These are the runs made outside sign-off, each with the command that made it. Every figure is from the schematic with estimated wire loads, on the circuits of commit 564ad3c.
 
 ## Headroom at the ripple trough
 
@@ -31,12 +31,12 @@ The emi bench at tt, with its parameters changed on the command line (`signoff s
 
 | Run | dc_shift_mv | a1_shift_mv | a2_shift_mv | vdd_peak_mv | Check |
 |---|---|---|---|---|---|
-| sign-off settings (200 mV, step 1.5 ns) | -0.0023472 | -0.028317 | -0.030664 | 199.73 | |
-| step halved (0.75 ns) | -0.0023448 | -0.028272 | -0.030617 | 199.93 | 0.1 % from sign-off, within 10 % |
-| 100 mV peak | -0.00058534 | -0.0070533 | -0.0076387 | 99.864 | 12.0 dB below, within 12 +- 1 dB |
-| no interferer | -1.2e-11 | -5.7e-12 | -1.8e-11 | 0 | below 1 mV |
+| sign-off settings (200 mV, step 1.5 ns) | -0.0023473 | -0.028407 | -0.030754 | 199.73 | |
+| step halved (0.75 ns) | -0.0023450 | -0.028362 | -0.030707 | 199.93 | 0.1 % from sign-off, within 10 % |
+| 100 mV peak | -0.00058543 | -0.0070760 | -0.0076614 | 99.864 | 12.0 dB below, within 12 +- 1 dB |
+| no interferer | 2.8e-12 | -2.4e-12 | 4.0e-13 | 0 | below 1 mV |
 
-The shift scales with the square of the amplitude and does not move with the step, so it is resolved. It is the difference of two shifts about 13 times larger, one in each op-amp.
+The shift scales with the square of the amplitude and does not move with the step, so it is resolved. It is the difference of two shifts about 12 times larger, one in each op-amp.
 
 ## Limit-case runs
 
@@ -57,15 +57,15 @@ Each bench once at tt, `signoff sim signoff/leeshift.toml BENCH --corner tt -j 1
 
 | Bench | Seconds |
 |---|---|
-| function | 2.1 |
-| dcgain | 2.7 |
-| offset | 69.1 |
-| loop | 1.8 |
-| emi | 16.5 |
-| supply | 2.4 |
-| wake | 3.2 |
-| startup | 3.3 |
-| ac | 1.4 |
-| cmrr | 30.0 |
+| function | 3.1 |
+| dcgain | 3.0 |
+| offset | 86.7 |
+| loop | 2.6 |
+| emi | 24.8 |
+| supply | 2.7 |
+| wake | 4.6 |
+| startup | 4.6 |
+| ac | 1.9 |
+| cmrr | 40.8 |
 
-The whole sign-off run (`signoff run signoff/leeshift.toml`, all corners, mismatch and the planted fault, on 8 cores) took 38 s of wall time.
+The whole sign-off run (`signoff run signoff/leeshift.toml`, all corners, mismatch and the planted fault, on 8 cores) took about 40 s of wall time.
