@@ -15,7 +15,6 @@ Cw_ib1 ib1 0 5f
 Cw_ib2 ib2 0 5f
 Cw_pd pd_buf 0 10f
 Cw_pdb pdb_buf 0 10f
-Cw_out out 0 10f
 
 * INJECTION: series voltage from driver to network, current into the network node
 Vinj1 a1_drive v1 DC 0 AC 0
