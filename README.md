@@ -18,7 +18,7 @@ OUT = REF + 10 (INP - INN). Ru is one 10 kOhm res_high_po unit, and all 20 units
 
 ## Results
 
-From the last whole sign-off run, `signoff run signoff/leeshift.toml` on 2026-12-24 at commit 564ad3c. Every figure is from the schematic (kit devices with junction areas and estimated wire loads). No block is drawn yet, so no figure is from an extracted layout. Verdict: SIGNOFF OPEN, because the model row is not built.
+From the last whole sign-off run, `signoff run signoff/leeshift.toml` on 2026-12-24 at commit 2e2ff4e. Every figure is from the schematic (kit devices with junction areas and estimated wire loads). No block is drawn yet, so no figure is from an extracted layout. Verdict: SIGNOFF OPEN, because the model row is not built.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ From the last whole sign-off run, `signoff run signoff/leeshift.toml` on 2026-12
 | gain_high, greatest chord gain | at most 10.15 | 9.967 | 9.967 | 9.950 | met |
 | offset, mean +- 3 sigma of 50 samples (mV) | within +-6 | -3.20 to 3.71 | | | met |
 | pm_a1, A1 phase margin (deg) | at least 55 | 61.2 | 65.2 | 57.4 | met |
-| pm_a2, A2 phase margin (deg) | at least 55 | 94.2 | 92.6 | 94.9 | met |
+| pm_a2, A2 phase margin (deg) | at least 55 | 94.3 | 92.6 | 95.0 | met |
 | emi_dc_shift, input-referred (mV) | within +-10 | -0.0023 | -0.0020 | -0.0016 | met |
 | supply_current (uA) | at most 360 | 266.7 | | | met |
 | powerdown_current (uA) | at most 1 | | | 0.092 | met |

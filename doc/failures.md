@@ -6,7 +6,7 @@ Each failure met while building the macro, with its cause and fix. Figures are f
 
 - Seen: A1 had 44 to 47 degrees of margin at tt, ss and ff with its crossover near 19 MHz (op-amp harness, loop deck, IBIAS 2.5 uA), and the macro's loop bench gave 44.9 degrees at tt.
 - Cause: with a Gm3 of about 0.9 mS and only 4 pF at V1, A1 crosses over where the feedforward mirror poles and the pole of the pair gates at FB1 add their phase.
-- Fix: C1 is twelve 0.8 pF MIM plates (9.7 pF at tt). The loop bench now gives 61.2, 65.2 and 57.4 degrees at tt, ss and ff (sign-off run at commit 564ad3c). C1 is no larger than that, because a larger C1 slows A1 at 13.56 MHz when the bridge is fed from VDD.
+- Fix: C1 is twelve 0.8 pF MIM plates (9.7 pF at tt). The loop bench now gives 61.2, 65.2 and 57.4 degrees at tt, ss and ff (sign-off run at commit 2e2ff4e). C1 is no larger than that, because a larger C1 slows A1 at 13.56 MHz when the bridge is fed from VDD.
 
 ## Wake-up aid timed from PD
 
