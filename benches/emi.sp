@@ -30,8 +30,6 @@ let pin_gain = abs(v(vdd_pin))
 let rf_amp = emi_peak/pin_gain
 alter @vrf[sin] = [ 0 $&rf_amp 13.56meg 20u ]
 
-* The start-up branch resistor is 47.6 kOhm at tt and within 11 % of it at ss and ff
-
 * Baseline 12 to 20 us, interferer from 20 us, end window 30 to 40 us
 tran 1n 40u 0 $&emi_step
 set wr_singlescale
@@ -40,6 +38,7 @@ option numdgt=12
 let out = v(out)
 let v1 = v(xdut.v1)
 let idd = i(vamm)
+* The start-up branch resistor is 47.6 kOhm at tt and within 11 % of it at ss and ff
 let isu = (v(xdut.xbias.su_a) - v(xdut.xbias.su_b))/47.6k
 let vpin = v(vdd_pin)
 wrdata emi.dat out v1 idd isu vpin
