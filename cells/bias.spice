@@ -31,8 +31,8 @@ XMO2A IB2 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8
 XMO2B IB2 pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * START-UP
-* The pull-up chain (0.3 to 0.5 uA) must stay well below the sense sink, which
-* copies the core branch current. sense then sits near VSS whenever the loop runs.
+* The pull-up chain (0.18 uA at tt) must stay well below the sense sink, which
+* copies the core branch current (1.25 uA). sense then sits near VSS (5 mV at tt) whenever the loop runs.
 XMPUA pullup1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPUB pullup2 PD pullup1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMPUC pullup3 PD pullup2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42

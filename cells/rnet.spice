@@ -27,21 +27,21 @@ XR4G r4_6 r4_7 VSS sky130_fd_pr__res_high_po w=2.85 l=86.5
 XR4H r4_7 r4_8 VSS sky130_fd_pr__res_high_po w=2.85 l=86.5
 XR4I r4_8 OUT  VSS sky130_fd_pr__res_high_po w=2.85 l=86.5
 
+* LEAD CAPACITOR ACROSS R2
+* Its zero at 1/(2 pi R2 Cl), near 16 MHz, offsets the pole that A1's pair gates make at FB1 with R1 || R2,
+* and adds 10 to 12 degrees to A1's margin. The bottom plate (c1) goes to V1, where A1 drives its substrate capacitance.
+XCL FB1 V1 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ 1.0 pF
+
 * C1 AT V1
-* Twelve 0.8 pF plates give 9.7 pF at tt, the least that holds A1's margin near 60 degrees at ss.
-* Each plate stays within the kit's 20 um capm size rule, and the bottom plate (c1) goes to VSS to keep its substrate capacitance off V1.
-XC1A V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1B V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1C V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1D V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1E V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1F V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1G V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1H V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1I V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1J V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1K V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
-XC1L V1 VSS sky130_fd_pr__cap_mim_m3_1 w=19.85 l=19.85
+* Six square plates of 28.13 um give 9.6 pF at tt. Without C1, A1 crosses over at 50 to 80 MHz with under 55 degrees.
+* Every MIM capacitor in the macro keeps to square plates of at most 30 um a side.
+* The bottom plate (c1) goes to VSS to keep its substrate capacitance off V1.
+XC1A V1 VSS sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+XC1B V1 VSS sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+XC1C V1 VSS sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+XC1D V1 VSS sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+XC1E V1 VSS sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+XC1F V1 VSS sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
 
 * WIRE LOAD ESTIMATES
 CWFB1 FB1 VSS 5f  $ estimated strap to the A1 input pair

@@ -1,11 +1,12 @@
 Design review
 =============
 
-The architecture was reviewed once before design work, by reading and hand calculation, against the
-specification's limits and the worst corner of each case. Each finding below has its failing case,
-its severity, the fix that the architecture took in, and the test or run that covers it. Figures
-are from the schematic (estimated wire loads), from the runs named in the last column.
-"Not run yet" means exactly that.
+The architecture was reviewed before design work, by reading and hand calculation, against the
+specification's limits and the worst corner of each case (R1 to R12). The first whole-macro cut was
+then reviewed with short runs on copies at crossings that the sign-off corners do not reach (R13 to
+R18). Each finding below has its failing case, its severity, the fix that was taken in, and the test
+or run that covers it. Figures are from the schematic (estimated wire loads), from the runs named in
+the last column. "Not run yet" means exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,9 @@ are from the schematic (estimated wire loads), from the runs named in the last c
        A2's loop crossover, with Cn1 to VDD. C1 ended at 9.7 pF, because 4 pF left A1 at 44 to 47
        degrees (Design failures, section A1 phase margin with C1 = 4 pF).
      - loop bench at tt, ss and ff in sign-off (pm_a1_deg, pm_a2_deg, fc and t0 of both).
-       The run without C1 is not run yet.
+       loop without C1 on a copy: A1 has 46.3, 53.0 and 41.9 degrees at tt, ss and ff with the
+       lead capacitor, 21.3, 28.3 and 16.7 without it (Design failures, section A1 margin at ff
+       and -40 C).
    * - R2
      - serious
      - Every row at ss, -40 C, at the 1.42 V ripple trough: the standard PMOS needs about
@@ -105,3 +108,63 @@ are from the schematic (estimated wire loads), from the runs named in the last c
      - C1 no larger than the margin needs.
      - emi with the bridge on the VDD pin, with and without C1, is not run yet. C1 grew from
        4 to 9.7 pF, which makes this run more important.
+   * - R13
+     - serious
+     - pm_a1 at ff process, -40 C, 1.98 V, R and C low: 56.9 degrees, and 52.7 with 100 fF more
+       at FB1 and 50 fF more at each of A1's fa, fb and fc. Drawing the op-amp adds at least that.
+     - A 1.0 pF MIM lead capacitor across R2 in rnet. A1 has 69.4 degrees at that crossing, 66.1
+       with the extra capacitance, and 72.5, 75.5 and 69.2 at tt, ss and ff.
+     - Row pm_a1_ff_temps of the project's own (loop at ff with -40 and 85 C) in sign-off. loop
+       over tt, ss and ff with the passives high and low, 1.62 and 1.98 V, -40 and 85 C, outside
+       sign-off (least 69.2 degrees). loop with and without C1 and the lead capacitor, and with the
+       extra capacitance, on copies (Design failures, section A1 margin at ff and -40 C). loop on
+       the extracted op-amp is not run yet.
+   * - R14
+     - serious
+     - model_agreement at every corner: the macro's shift is a small difference of the two
+       op-amps' own shifts, so 3 dB on it needs each term right within a few percent of the other.
+     - Find what sets each op-amp's shift by block runs that silence one path at a time, then model
+       each op-amp from its own local phasors and the macro as the difference. The lead capacitor
+       moved A1's term at tt from -28.3 to -25.9 uV and the macro's from -2.35 to -4.92 uV, so the
+       model must include it.
+     - The model bench and its unit tests are not built yet. emi at every corner prints
+       a1_shift_mv and a2_shift_mv.
+   * - R15
+     - serious
+     - Drawing the op-amp: Cn1 and C1 followed different MIM plate policies, and C1's comment cited
+       a size rule that neither of the kit's decks has (capm.1 is a 1 um minimum).
+     - Square plates of at most 30 um, the limit of the kit's Magic MIM generator, for every MIM
+       capacitor: Cn1 three plates of 28.6 um, C1 six of 28.13 um (9.60 pF at tt, as before) and
+       the lead capacitor one of 22.21 um.
+     - loop at ff and -40 C with the new C1 and no lead capacitor gives the old margin (56.9
+       degrees). drc of the drawn op-amp in sign-off is not run yet.
+   * - R16
+     - minor
+     - offset, emi and wake at crossings refused with "no design supply current", because the
+       liveness check knew the current at tt, ss and ff only.
+     - One pair of liveness bounds for every corner, 101 to 528 uA: half the least and 1.5 times
+       the greatest live current over 1.62 to 1.98 V, -40 to 85 C, tt, ss and ff with the passives
+       high and low (202 and 352 uA, supply bench on 24 crossings). A macro whose start-up never
+       fires draws at most 43 uA there.
+     - Measurement tests of offset, emi and wake at five crossing names: a live current passes, a
+       dead one fails, and the bounds hold on both sides. wake at ss and 85 C, emi at ss and 85 C
+       and offset at ff and 1.62 V print their figures (runs outside sign-off). The crossing runs
+       (Verification notes, section Crossings) are not run yet.
+   * - R17
+     - minor
+     - emi at vid = 0 is the kindest input: at ss, vid = +50 mV gives -38 uV, and at ss and 85 C
+       -70 uV, still far under the limit (the review's runs on copies of the first cut).
+     - The datasheet gives the shift over the input range, not only at vid = 0.
+     - emi at vid = -50, 0 and +50 mV at each corner, in the limit-case runs (Verification notes,
+       section Limit-case runs), is not run yet.
+   * - R18
+     - minor
+     - wake at ss, vstep = +50 mV: OUT peaks at 1.480 V against a final 1.398 V about 3 us after
+       release, and settles in 5.6 us.
+     - Cause found, not a loop problem: the n1 preset window closes before A1's n1 reaches its
+       level at ss, V1 stays low while the feedforward pole-zero pair settles, and A2 copies V1's
+       error nine times into OUT. No change to the macro. A longer preset window in the op-amp
+       would lower the peak to 1.442 V (copy).
+     - wake at ss with vstep = +-50 mV in sign-off (5.58 and 5.29 us). The waveform probe is
+       recorded in Design failures, section Wake overshoot at ss with vstep = +50 mV. The vstep
+       sweep at ss in the limit-case runs is not run yet.

@@ -48,6 +48,13 @@ def option(value, flag, variable=None):
     return value
 
 
+def optional(value, variable):
+    """An option's text or its environment variable's, None if neither is set."""
+    if value is None:
+        value = os.environ.get(variable, "")
+    return value.strip() or None
+
+
 def number(value, flag, variable=None):
     return parse_number(option(value, flag, variable), flag)
 

@@ -2,23 +2,22 @@ from measure.waveform import MeasureError
 
 GAIN = 10.0   # 1 + R4/R3
 
-# VDD current of the macro at each corner, uA, from the supply bench on the schematic
-IDD_DESIGN_UA = {"tt": 267.0, "ss": 211.0, "ff": 338.0}
+# Live VDD current, uA, least and greatest over 1.62 to 1.98 V, -40 to 85 C, tt/ss/ff with the
+# passives high or low (supply bench on the schematic). The bias resistor sets it, not the MOS corner.
+IDD_LIVE_UA = (202.0, 352.0)
+
+# A macro whose bias never started draws leakage only, at most 43 uA (ff, 85 C, 1.62 V). The bounds
+# sit wide of the live range and hold at any corner, named or not.
+IDD_ALIVE_UA = (0.5 * IDD_LIVE_UA[0], 1.5 * IDD_LIVE_UA[1])
 
 
-def design_idd_ua(corner):
-    if corner not in IDD_DESIGN_UA:
-        known = ", ".join(IDD_DESIGN_UA)
-        raise MeasureError(f"no design supply current for corner '{corner}' (known: {known})")
-    return IDD_DESIGN_UA[corner]
-
-
-def check_alive(idd_amps, corner, where="final window"):
-    """Refuse a macro whose supply current is outside 0.5 to 1.5 times its design value."""
-    design = design_idd_ua(corner)
+def check_alive(idd_amps, corner=None, where="final window"):
+    """Refuse a macro whose supply current lies outside the live bounds."""
+    low, high = IDD_ALIVE_UA
     measured = idd_amps * 1e6
-    if not 0.5 * design <= measured <= 1.5 * design:
+    if not low <= measured <= high:
+        at = f" at {corner}" if corner else ""
         raise MeasureError(
-            f"macro not alive: mean VDD current {measured:.4g} uA in the {where}, "
-            f"outside 0.5 to 1.5 times the {design:g} uA design value at {corner}"
+            f"macro not alive{at}: mean VDD current {measured:.4g} uA in the {where}, "
+            f"outside the live bounds {low:g} to {high:g} uA"
         )

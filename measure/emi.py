@@ -13,14 +13,14 @@ def measure(argv=None):
     parser.add_argument("--freq", default="13.56meg", help="interferer frequency, Hz (default 13.56meg)")
     parser.add_argument("--base", help="baseline window START:STOP, s")
     parser.add_argument("--end", help="end window START:STOP, s")
-    parser.add_argument("--corner", help="corner name (default from SIGNOFF_CORNER)")
+    parser.add_argument("--corner", help="corner name for messages (default from SIGNOFF_CORNER)")
     args = cli.parse(parser, argv)
 
     folder = cli.run_dir(args)
     frequency = cli.number(args.freq, "--freq")
     base = parse_window(cli.option(args.base, "--base"), "--base")
     end = parse_window(cli.option(args.end, "--end"), "--end")
-    corner = cli.option(args.corner, "--corner", "SIGNOFF_CORNER")
+    corner = cli.optional(args.corner, "SIGNOFF_CORNER")
     if base[1] > end[0]:
         raise MeasureError("--base must end before --end starts")
     wave = read_waveform(folder / "emi.dat", ["out", "v1", "idd", "isu", "vpin"])

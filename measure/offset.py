@@ -6,12 +6,12 @@ from measure.waveform import read_waveform
 
 def measure(argv=None):
     parser = cli.parser("offset", "Input-referred offset at zero input, after a liveness check.")
-    parser.add_argument("--corner", help="corner name (default from SIGNOFF_CORNER)")
+    parser.add_argument("--corner", help="corner name for messages (default from SIGNOFF_CORNER)")
     parser.add_argument("--final-window", default="2u", help="averaging window at the end of the record, s (default 2u)")
     args = cli.parse(parser, argv)
 
     folder = cli.run_dir(args)
-    corner = cli.option(args.corner, "--corner", "SIGNOFF_CORNER")
+    corner = cli.optional(args.corner, "SIGNOFF_CORNER")
     length = cli.number(args.final_window, "--final-window")
     wave = read_waveform(folder / "offset.dat", ["out", "ref", "idd"])
     t = wave["time"]

@@ -11,14 +11,14 @@ def measure(argv=None):
     parser = cli.parser("wake", "Wake-up time from PD release, with liveness checks.")
     parser.add_argument("--vstep", help="input step vid, V (default from SIGNOFF_VSTEP)")
     parser.add_argument("--release", help="PD release time, s")
-    parser.add_argument("--corner", help="corner name (default from SIGNOFF_CORNER)")
+    parser.add_argument("--corner", help="corner name for messages (default from SIGNOFF_CORNER)")
     parser.add_argument("--final-window", default="2u", help="window at the end of the record that sets the final value, s (default 2u)")
     args = cli.parse(parser, argv)
 
     folder = cli.run_dir(args)
     vstep = cli.number(args.vstep, "--vstep", "SIGNOFF_VSTEP")
     release = cli.number(args.release, "--release")
-    corner = cli.option(args.corner, "--corner", "SIGNOFF_CORNER")
+    corner = cli.optional(args.corner, "SIGNOFF_CORNER")
     length = cli.number(args.final_window, "--final-window")
     if vstep == 0:
         raise MeasureError("--vstep must not be zero, the band is 1 % of the output step")

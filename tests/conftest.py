@@ -14,6 +14,18 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VSTEP", "SIGNOFF_RAMP")
 
+# CROSSINGS
+# VDD current of the live macro and of one whose start-up never fires, uA, from the supply bench on
+# the schematic at each crossing (the ff crossings with a dead bias at 1.62 V and 85 C, where leakage
+# alone draws the most). The names are made up: a crossing's name must not matter.
+CROSSINGS = [
+    pytest.param("ss_85c", 245.3, 0.74, id="ss-85C"),
+    pytest.param("ff_1v62", 312.5, 43.4, id="ff-1.62V"),
+    pytest.param("ff_m40c", 297.5, 43.4, id="ff-minus40C"),
+    pytest.param("ss_rc_low", 279.3, 0.0043, id="ss-passives-low"),
+    pytest.param("ff_rc_high", 256.1, 41.1, id="ff-passives-high"),
+]
+
 
 def write_wave(path, columns):
     """Write columns the way ngspice wrdata does with wr_singlescale and wr_vecnames."""

@@ -2,7 +2,7 @@ import shutil
 
 import numpy as np
 import pytest
-from conftest import CASES, assert_failed, run_cli, uneven_time, write_wave
+from conftest import CASES, CROSSINGS, assert_failed, run_cli, uneven_time, write_wave
 
 from measure import emi
 
@@ -73,11 +73,14 @@ def test_supply_drift_check(tmp_path, run_module, drift, passes):
         assert_failed(result, "VDD current moved")
 
 
-def test_liveness_uses_corner(tmp_path, run_module):
-    write_emi(tmp_path, idd_base=130e-6)
-    assert_failed(run_module(emi, tmp_path, *WINDOWS, "--corner", "tt"), "not alive")
-    assert run_module(emi, tmp_path, *WINDOWS, "--corner", "ss").code == 0
-    assert_failed(run_module(emi, tmp_path, *WINDOWS, "--corner", "nokit"), "nokit")
+@pytest.mark.parametrize("corner, live_ua, dead_ua", CROSSINGS)
+def test_crossing_corners(tmp_path, run_module, corner, live_ua, dead_ua):
+    write_emi(tmp_path, idd_base=live_ua * 1e-6)
+    result = run_module(emi, tmp_path, *WINDOWS, SIGNOFF_CORNER=corner)
+    assert result.code == 0, result.err
+    assert result.figures()["dc_shift_mv"] == pytest.approx(1.0, rel=0.01)
+    write_emi(tmp_path, idd_base=dead_ua * 1e-6, isu_mean=0.0)
+    assert_failed(run_module(emi, tmp_path, *WINDOWS, "--corner", corner), "not alive", corner)
 
 
 def test_idd_dead_fails(tmp_path, run_module):

@@ -2,10 +2,10 @@ import shutil
 
 import numpy as np
 import pytest
-from conftest import CASES, assert_failed, run_cli, uneven_time, write_wave
+from conftest import CASES, CROSSINGS, assert_failed, run_cli, uneven_time, write_wave
 
 from measure import offset
-from measure.design import IDD_DESIGN_UA, design_idd_ua
+from measure.design import IDD_ALIVE_UA, IDD_LIVE_UA, check_alive
 from measure.waveform import MeasureError
 
 REF = 0.9
@@ -40,24 +40,42 @@ def test_dead_macro_fails(tmp_path):
     assert_failed(run_cli("offset", tmp_path, SIGNOFF_CORNER="tt"), "not alive")
 
 
-def test_idd_checked_against_its_own_corner(tmp_path, run_module):
+@pytest.mark.parametrize("corner, live_ua, dead_ua", CROSSINGS)
+def test_crossing_corners(tmp_path, run_module, corner, live_ua, dead_ua):
+    write_offset(tmp_path, -0.7e-3, idd=live_ua * 1e-6)
+    result = run_module(offset, tmp_path, SIGNOFF_CORNER=corner)
+    assert result.code == 0, result.err
+    assert result.figures()["vos_mv"] == pytest.approx(-0.7, abs=2e-3)
+    write_offset(tmp_path, -1.8e-3, idd=dead_ua * 1e-6)
+    assert_failed(run_module(offset, tmp_path, SIGNOFF_CORNER=corner), "not alive", corner)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "ss_85c", None])
+def test_same_bounds_at_every_corner(tmp_path, run_module, corner):
+    variables = {"SIGNOFF_CORNER": corner} if corner else {}
     write_offset(tmp_path, 1e-3, idd=400e-6)
-    assert run_module(offset, tmp_path, "--corner", "ff").code == 0
-    assert_failed(run_module(offset, tmp_path, "--corner", "ss"), "not alive")
+    assert run_module(offset, tmp_path, **variables).code == 0
+    write_offset(tmp_path, 1e-3, idd=90e-6)
+    assert_failed(run_module(offset, tmp_path, **variables), "not alive")
 
 
-def test_unknown_corner_fails(tmp_path, run_module):
-    write_offset(tmp_path, 1e-3)
-    assert_failed(run_module(offset, tmp_path, "--corner", "nokit"), "nokit")
-    assert_failed(run_module(offset, tmp_path), "SIGNOFF_CORNER")
+@pytest.mark.parametrize("share, alive", [(0.99, False), (1.01, True)])
+def test_bound_edges(share, alive):
+    low, high = IDD_ALIVE_UA
+    for idd_ua, inside in ((share * low, alive), (high / share, alive)):
+        if inside:
+            check_alive(idd_ua * 1e-6)
+        else:
+            with pytest.raises(MeasureError, match="not alive"):
+                check_alive(idd_ua * 1e-6)
 
 
-def test_design_lookup():
-    assert set(IDD_DESIGN_UA) == {"tt", "ss", "ff"}
-    assert design_idd_ua("tt") == IDD_DESIGN_UA["tt"]
-    for corner in ("nokit", "xx", ""):
-        with pytest.raises(MeasureError, match="no design supply current"):
-            design_idd_ua(corner)
+def test_bounds_clear_the_live_range():
+    low, high = IDD_ALIVE_UA
+    assert low == pytest.approx(0.5 * IDD_LIVE_UA[0])
+    assert high == pytest.approx(1.5 * IDD_LIVE_UA[1])
+    # widest dead current seen (43.4 uA) and the live extremes, 202 and 352 uA
+    assert 43.4 < low < 202.0 and high > 352.0
 
 
 def test_short_run_fails(tmp_path, run_module):

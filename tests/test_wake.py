@@ -3,10 +3,10 @@ import shutil
 import numpy as np
 import pytest
 
-from conftest import CASES, assert_failed, run_cli, uneven_time, with_knots, write_wave
+from conftest import CASES, CROSSINGS, assert_failed, run_cli, uneven_time, with_knots, write_wave
 
 from measure import wake
-from measure.design import IDD_DESIGN_UA
+from measure.design import IDD_ALIVE_UA
 
 RELEASE = 5e-6
 REF = 0.9
@@ -67,11 +67,25 @@ def test_dead_macro_fails(tmp_path, run_module):
     assert_failed(run_module(wake, tmp_path, "--release", "5u", "--vstep", "-50m", "--corner", "tt"), "not alive")
 
 
-@pytest.mark.parametrize("share, alive", [(0.49, False), (0.51, True), (1.49, True), (1.51, False)])
-def test_liveness_limits(tmp_path, run_module, share, alive):
-    write_wake(tmp_path, idd=share * IDD_DESIGN_UA["tt"] * 1e-6)
+@pytest.mark.parametrize("idd_ua, alive", [
+    (0.99 * IDD_ALIVE_UA[0], False), (1.01 * IDD_ALIVE_UA[0], True),
+    (0.99 * IDD_ALIVE_UA[1], True), (1.01 * IDD_ALIVE_UA[1], False),
+])
+def test_liveness_limits(tmp_path, run_module, idd_ua, alive):
+    write_wake(tmp_path, idd=idd_ua * 1e-6)
     result = run_module(wake, tmp_path, "--release", "5u", "--vstep", "-50m", "--corner", "tt")
     assert (result.code == 0) == alive, result.err
+
+
+@pytest.mark.parametrize("corner, live_ua, dead_ua", CROSSINGS)
+def test_crossing_corners(tmp_path, run_module, corner, live_ua, dead_ua):
+    write_wake(tmp_path, vstep=0.05, idd=live_ua * 1e-6)
+    result = run_module(wake, tmp_path, "--release", "5u", SIGNOFF_VSTEP="50m", SIGNOFF_CORNER=corner)
+    assert result.code == 0, result.err
+    assert result.figures()["t_wake_us"] == pytest.approx(7.0, abs=0.05)
+    write_wake(tmp_path, vstep=0.05, idd=dead_ua * 1e-6)
+    assert_failed(run_module(wake, tmp_path, "--release", "5u", SIGNOFF_VSTEP="50m", SIGNOFF_CORNER=corner),
+                  "not alive", corner)
 
 
 def test_final_error_limit(tmp_path, run_module):
@@ -86,9 +100,12 @@ def test_never_settled_fails(tmp_path, run_module):
     assert_failed(run_module(wake, tmp_path, "--release", "5u", "--vstep", "-50m", "--corner", "tt"), "never settled")
 
 
-def test_unknown_corner_fails(tmp_path):
+def test_cli_without_corner(tmp_path):
+    write_wake(tmp_path, idd=0.3e-6)
+    assert_failed(run_cli("wake", tmp_path, "--release", "5u", "--vstep", "-50m"), "not alive")
     write_wake(tmp_path)
-    assert_failed(run_cli("wake", tmp_path, "--release", "5u", "--vstep", "-50m", SIGNOFF_CORNER="nokit"), "nokit")
+    result = run_cli("wake", tmp_path, "--release", "5u", "--vstep", "-50m")
+    assert result.code == 0, result.err
 
 
 def test_missing_file_fails(tmp_path):

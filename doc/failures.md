@@ -49,3 +49,35 @@ Each failure met while building the macro, with its cause and fix. Figures are f
 - Seen: after estimated wire loads were added to the op-amp, the supply bench at tt refused its power-down figure, a mean of -0.011 uA over the last 2 us.
 - Cause: trapezoidal integration rang in the pin current, about +-1 uA from one time point to the next, and a 2 us mean over 21 points of that ringing cannot resolve a current of a few nA.
 - Fix: the supply bench integrates with Gear's method. The ringing is gone (2.50 to 2.65 nA over the window at tt), and the power-down current reads 2.6 nA at tt, 0.9 nA at ss and 92 nA at ff.
+
+## A1 margin at ff and -40 C
+
+- Seen: A1 had 56.9 degrees at ff process, 1.98 V, -40 C with R and C low (`signoff sim signoff/leeshift.toml loop --corner ff --at temp=-40`), against 57.7 at the ff corner itself. With 100 fF more at FB1 and 50 fF more at each of A1's fa, fb and fc (ideal capacitors added to a copy of the loop deck) it fell to 52.7 degrees. Drawing the op-amp adds at least that much.
+- Cause: C1 sets A1's crossover at 13 to 15 MHz at ff, where the pole of the pair gates at FB1 with R1 || R2 (9 kOhm) and the feedforward mirror poles add their phase lag. Wiring at those nodes moves the poles down towards the crossover.
+- Fix: a 1.0 pF MIM lead capacitor across R2 in rnet, with its zero near 16 MHz. A1 now has 69.4 degrees at ff and -40 C, and 66.1 degrees there with the extra capacitance. Over tt, ss and ff, each with the passives high and low, at 1.62 and 1.98 V and at -40 and 85 C (24 runs of the loop bench on a configuration outside signoff/), the least is 69.2 degrees (ff, passives low, 1.98 V, 85 C). The margin at ff, -40 and 85 C is held by a row of the project's own, pm_a1_ff_temps.
+
+A1's margin in degrees with and without C1 and the lead capacitor, from the loop bench on copies of rnet (`signoff sim signoff/leeshift.toml loop --corner CORNER`, schematic):
+
+| C1 | Lead capacitor | tt | ss | ff | ff, -40 C |
+|---|---|---|---|---|---|
+| 9.6 pF | 1.0 pF | 72.5 | 75.5 | 69.2 | 69.4 |
+| 9.6 pF | none | 61.4 | 65.3 | 57.7 | 56.9 |
+| none | 1.0 pF | 46.3 | 53.0 | 41.9 | 44.2 |
+| none | none | 21.3 | 28.3 | 16.7 | 19.5 |
+
+A2's margin stays between 92.6 and 95.5 degrees in every case. Without C1, A1 crosses over at 52 to 81 MHz, so C1 stays.
+
+The lead capacitor also changes A1's share of the supply rectification. At tt, A1's own shift moved from -28.3 to -25.9 uV while A2's stayed at -30.7 uV, so the macro's figure went from -2.35 to -4.92 uV (emi bench, tt). That is still 2000 times under the limit, but the model of the shift must include the lead capacitor.
+
+## MIM plates sized by a rule the kit does not have
+
+- Seen: C1 was twelve plates of 19.85 um, whose comment cited a 20 um capm size rule, while the op-amp's Cn1 used 35 um plates.
+- Cause: neither the kit's KLayout deck (sky130A_mr) nor its Magic technology file sets a maximum MIM plate size. capm.1 is a 1 um minimum width in both. The kit's Magic MIM generator limits each side to 30 um.
+- Fix: every MIM capacitor in the macro is built from square plates of at most 30 um. C1 is six plates of 28.13 um (9.60 pF at tt from the kit model, within 0.03 % of the twelve plates) and the lead capacitor one plate of 22.21 um (1.00 pF). Without the lead capacitor, the new C1 gives A1 the same margin as the old one (56.9 degrees at ff and -40 C).
+
+## Wake overshoot at ss with vstep = +50 mV
+
+- Seen: OUT peaks at 1.480 V 3.1 us after PD release against a final 1.398 V, and settles in 5.58 us (`signoff sim signoff/leeshift.toml wake --corner ss --at vstep=50m`). Without the lead capacitor it takes 5.64 us.
+- Cause: the n1 preset window closes 1.9 us after release, about 1 us after the bias arrives, while A1's n1 is still 104 mV above its operating level (1.013 V against 0.909 V). Cn1 is pulled down from VDD by the replica's 2.5 uA and the first stage's tail, through a transmission gate with little overdrive at ss and -40 C (n1 stood 113 mV above the replica node 1.8 us after release), and the window is too short for that at ss. A1's driver then conducts too little, the feedforward path holds V1 alone and V1 sits 60 to 75 mV low. A2 settles first and follows OUT = 10 INP - 9 V1, so OUT rises above its final value. V1's error then decays as a single exponential with a time constant of 0.57 us, the slow pole-zero pair of the feedforward compensation, and OUT falls with it. This is not a stability problem. A1 has 75.5 and A2 92.6 degrees at ss, and there is no ringing at either crossover.
+- Probes: a copy of the wake deck at ss saved V1, FB1, FB2, both n1, both replica nodes and the preset window. With the window twice as long (six MOS capacitors instead of three, on a copy of the op-amp), A1's n1 is within 2 mV of its level when the window closes, OUT peaks at 1.442 V and settles in 4.63 us. With the main tail doubled (copy), V1's error is gone 3 us after release and OUT settles in 2.97 us, but it peaks at 1.52 V because A2 also gets faster.
+- Fix: none in the macro's schematic, because the cause is not the loop. The wake row holds with 14 us to spare. If the overshoot must go, a longer preset window in the op-amp is the fix, and it belongs with the drawing of the op-amp.
