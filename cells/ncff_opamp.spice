@@ -12,21 +12,23 @@ XM2 m1 INN tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58
 * mirror 112 um2, long for gain
 XM3 m1 m1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XM4 n1 m1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XM5 tail1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 2 uA
+XM5 tail1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.93 as=0.93 pd=6.98 ps=6.98 $ 1.9 uA
 
 * Cn1 returns to VDD so that the driver gate follows the supply.
-XCN1A n1 VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
-XCN1B n1 VDD sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+* Three square plates of 28.6 um, under the 30 um plate limit that every MIM capacitor in the macro keeps.
+XCN1A n1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCN1B n1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCN1C n1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 
 * SECOND STAGE
 * The driver is wide so that it stays near weak inversion with OUT 0.16 V under VDD at ss. Its gate adds about 3.5 pF to Cn1.
 XM6 OUT n1 vddh VDD sky130_fd_pr__pfet_01v8_lvt w=640 l=2 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
-XM7 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=4 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 50 uA, long for gain
+XM7 OUT IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=112 l=4 ad=32.48 as=32.48 pd=224.58 ps=224.58 $ 49 uA, long for gain
 
 * FEEDFORWARD OTA
 XM11 fa INP tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM12 fb INN tail3 VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM13 tail3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 17.5 uA
+XM13 tail3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ 19.3 uA
 XM14 fa fa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.75 ad=4.93 as=4.93 pd=34.58 ps=34.58
 XM15 fb fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.75 ad=4.93 as=4.93 pd=34.58 ps=34.58
 XM16 fc fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=17 l=0.75 ad=4.93 as=4.93 pd=34.58 ps=34.58
@@ -65,20 +67,5 @@ XMW1 wakeb hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.
 XMW2 wakeb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMW3 wake wakeb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMW4 wake wakeb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* WIRE LOAD ESTIMATES
-Cw_n1 n1 VSS 5f         $ estimate
-Cw_m1 m1 VSS 3f         $ estimate
-Cw_tail1 tail1 VSS 3f   $ estimate
-Cw_fa fa VSS 5f         $ estimate
-Cw_fb fb VSS 5f         $ estimate
-Cw_fc fc VSS 5f         $ estimate
-Cw_tail3 tail3 VSS 5f   $ estimate
-Cw_vddh vddh VSS 10f    $ estimate, wide strap from the header to both output PMOS
-Cw_nr nr VSS 2f         $ estimate
-Cw_sr sr VSS 2f         $ estimate
-Cw_hold hold VSS 2f     $ estimate
-Cw_wake wake VSS 2f     $ estimate
-Cw_wakeb wakeb VSS 2f   $ estimate
 
 .ends ncff_opamp

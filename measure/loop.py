@@ -3,6 +3,7 @@ import numpy as np
 from measure import cli
 from measure.waveform import MeasureError, read_waveform
 
+AMPLIFIERS = ("a1", "a2")
 LOW_PHASE_LIMIT = 45.0   # deg, a larger low-frequency phase means the injection sign is wrong
 
 
@@ -43,18 +44,21 @@ def margins(frequency, gain, name="loop"):
 
 def measure(argv=None):
     parser = cli.parser("loop", "Phase margin of each op-amp loop from double injection.")
+    parser.add_argument("--single", metavar="AMPLIFIER", choices=AMPLIFIERS,
+                        help="read only this op-amp's loop and print pm_deg, fc_mhz and t0_db")
     args = cli.parse(parser, argv)
 
     folder = cli.run_dir(args)
     figures = []
-    for amplifier in ("a1", "a2"):
+    for amplifier in (args.single,) if args.single else AMPLIFIERS:
         wave = read_waveform(folder / f"loop_{amplifier}.dat", ["tv_re", "tv_im", "ti_re", "ti_im"], scale="frequency")
         gain = loop_gain(wave["tv_re"] + 1j * wave["tv_im"], wave["ti_re"] + 1j * wave["ti_im"])
         margin, crossover, low = margins(wave["frequency"], gain, f"loop_{amplifier}")
+        tag = "" if args.single else f"_{amplifier}"
         figures += [
-            (f"pm_{amplifier}_deg", margin),
-            (f"fc_{amplifier}_mhz", crossover / 1e6),
-            (f"t0_{amplifier}_db", low),
+            (f"pm{tag}_deg", margin),
+            (f"fc{tag}_mhz", crossover / 1e6),
+            (f"t0{tag}_db", low),
         ]
     return figures
 

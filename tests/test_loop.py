@@ -144,3 +144,47 @@ def test_garbled_file_fails(tmp_path):
     write_loop(tmp_path / "loop_a1.dat", poles(FREQUENCY, 1000, 1e3, 2e6))
     shutil.copy(CASES / "loop_garbled.dat", tmp_path / "loop_a2.dat")
     assert_failed(run_cli("loop", tmp_path), "loop_a2.dat", "repeated")
+
+
+# ONE OP-AMP ALONE
+def test_single_reads_one_loop(tmp_path, run_module):
+    expected, crossover = analytic_margin(3000, 300, 1e6)
+    write_loop(tmp_path / "loop_a1.dat", poles(FREQUENCY, 3000, 300, 1e6))
+    result = run_module(loop, tmp_path, "--single", "a1")
+    assert result.code == 0, result.err
+    figures = result.figures()
+    assert set(figures) == {"pm_deg", "fc_mhz", "t0_db"}
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert figures["fc_mhz"] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert figures["t0_db"] == pytest.approx(20 * np.log10(abs(poles(1.0, 3000, 300, 1e6))), abs=0.01)
+
+
+def test_single_ignores_the_other_loop(tmp_path, run_module):
+    write_loop(tmp_path / "loop_a1.dat", poles(FREQUENCY, 1000, 1e3, 2e6))
+    write_loop(tmp_path / "loop_a2.dat", -poles(FREQUENCY, 1000, 1e3, 2e6))
+    result = run_module(loop, tmp_path, "--single", "a1")
+    assert result.code == 0, result.err
+    assert result.figures()["pm_deg"] == pytest.approx(analytic_margin(1000, 1e3, 2e6)[0], abs=0.5)
+
+
+def test_single_inverted_loop_fails(tmp_path, run_module):
+    write_loop(tmp_path / "loop_a1.dat", -poles(FREQUENCY, 1000, 1e3, 2e6))
+    assert_failed(run_module(loop, tmp_path, "--single", "a1"), "loop_a1", "phase")
+
+
+def test_single_missing_file_fails(tmp_path):
+    write_loop(tmp_path / "loop_a2.dat", poles(FREQUENCY, 1000, 1e3, 2e6))
+    assert_failed(run_cli("loop", tmp_path, "--single", "a1"), "loop_a1.dat", "no such file")
+
+
+def test_single_garbled_file_fails(tmp_path):
+    shutil.copy(CASES / "loop_garbled.dat", tmp_path / "loop_a1.dat")
+    assert_failed(run_cli("loop", tmp_path, "--single", "a1"), "loop_a1.dat", "repeated")
+
+
+def test_single_unknown_amplifier_fails(tmp_path):
+    write_loop(tmp_path / "loop_a1.dat", poles(FREQUENCY, 1000, 1e3, 2e6))
+    result = run_cli("loop", tmp_path, "--single", "a3")
+    assert result.code != 0
+    assert "=" not in result.out
+    assert "invalid choice" in result.err
