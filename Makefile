@@ -1,4 +1,8 @@
 CORNERS := tt ss ff
+VENV := build/venv
+KLAYOUT_PYTHON := $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: corners
 corners: $(CORNERS:%=build/corner/%.spice)
@@ -7,11 +11,34 @@ build/corner/%.spice: design/corner_header.sh
 	@mkdir -p $(@D)
 	bash $< $* > $@
 
-# TESTS: measurement code, then the whole sign-off, then the open items
+# PYTHON PACKAGES, in a venv of the project's own
+.PHONY: venv
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir -r requirements.txt
+	touch $@
+
+# LAYOUT
+.PHONY: layout
+layout: build/gds/ncff_opamp.gds
+
+build/gds/ncff_opamp.gds: layout/ncff_opamp.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/ncff_opamp.py $@
+
+.PHONY: layout-png
+layout-png: doc/ncff_opamp_layout.png
+
+doc/ncff_opamp_layout.png: layout/render.py build/gds/ncff_opamp.gds
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/ncff_opamp.gds $@
+
+# TESTS: measurement code, then every sign-off configuration, then the open items
 .PHONY: test
-test:
+test: venv layout
 	python3 -m pytest -q tests
-	@status=0; signoff run signoff/leeshift.toml || status=$$?; \
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # HEADROOM at the ripple trough: ss, -40 C, VDD = 1.42 V, inputs at 0.81 V
@@ -19,3 +46,11 @@ test:
 headroom: build/corner/ss.spice
 	python3 design/headroom.py > build/headroom.md
 	@cat build/headroom.md
+
+# RUNS OUTSIDE SIGN-OFF
+.PHONY: crossings limit-cases
+crossings:
+	bash design/crossings.sh
+
+limit-cases:
+	bash design/limit_cases.sh
