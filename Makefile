@@ -49,8 +49,8 @@ headroom: build/corner/ss.spice
 
 # RUNS OUTSIDE SIGN-OFF
 .PHONY: crossings limit-cases
-crossings:
+crossings: venv layout
 	bash design/crossings.sh
 
-limit-cases:
+limit-cases: venv layout
 	bash design/limit_cases.sh
