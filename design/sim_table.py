@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 RECORD = re.compile(r"^(?P<bench>\S+) (?P<corner>[^\s:]+)(?P<setting>(?: [^:]+)?): (?P<rest>.*)$")
-FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>\S+)$")
+FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)=(?P<value>.+)$")
 SPREAD = re.compile(r"^(?P<low>[-+.\deE]+)\.\.(?P<high>[-+.\deE]+)\(sigma (?P<sigma>[-+.\deE]+)\)$")
 ROW = re.compile(r"^row (?P<row>\S+), (?P<status>[^:]+?)(?: on the \w+(?: \w+)?)?: (?P<detail>.*)$")
 POST_FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)$")
@@ -229,6 +229,8 @@ def sample_table(label, folder, notes):
             if name not in names:
                 names.append(name)
         samples.append((path.name.removesuffix(".post.log"), figures))
+    if not names:
+        return [f"{label}: " + notes.add(f"{label}: no sample figures in {folder}")], 1
     lines = ["| Sample | " + " | ".join(names) + " |", "|---|" + "---|" * len(names)]
     for sample, figures in samples:
         texts = []

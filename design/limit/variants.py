@@ -78,7 +78,7 @@ def variant_cell(text, name, keep_c1, keep_lead):
     return "\n".join(lines) + "\n"
 
 
-def variant_deck(bench, name):
+def variant_deck(bench, name, folder):
     lines = bench.splitlines()
     if not lines:
         raise VariantError("the loop bench is empty")
@@ -91,7 +91,7 @@ def variant_deck(bench, name):
             placed = True
         out.append(line)
         if not included and words[:1] == [".include"]:
-            out.append(f".include design/limit/rnet_{name}.spice")
+            out.append(f".include {folder / f'rnet_{name}.spice'}")
             included = True
     if not (placed and included):
         raise VariantError("the loop bench has no Xrnet ... rnet instance or no .include line")
@@ -127,7 +127,7 @@ def main():
             print(f"{name} missing {args.cell} has no capacitor across R2 (FB1 to V1)")
             continue
         cell_file.write_text(variant_cell(cell, name, keep_c1, keep_lead))
-        deck_file.write_text(variant_deck(bench, name))
+        deck_file.write_text(variant_deck(bench, name, out))
         print(f"{name} made {describe(name)}, {len(c1) if keep_c1 else 0} C1 plates, "
               f"{len(lead) if keep_lead else 0} lead capacitor parts")
 

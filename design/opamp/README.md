@@ -1,6 +1,6 @@
 # ncff_opamp design notes
 
-The op-amp is a two-stage main path in parallel with a current-mirror feedforward OTA, both driving OUT. The main path is an nfet_01v8_lvt pair in weak inversion (2 uA tail) into an lvt PMOS mirror, whose output n1 drives a wide lvt PMOS common-source stage against an NMOS current source. The feedforward OTA has its own nfet_01v8_lvt pair (17.5 uA tail) and lvt PMOS mirrors with B = 4 into OUT. Cn1 (two MIM plates, 4.9 pF) returns n1 to VDD. Every current is mirrored from the IBIAS diode (2.5 uA sunk). PMOS in the signal path are lvt because the standard device fails the 1.42 V trough at ss (see Device sweeps for the op-amp, section What follows for the op-amp).
+The op-amp is a two-stage main path in parallel with a current-mirror feedforward OTA, both driving OUT. The main path is an nfet_01v8_lvt pair in weak inversion (2 uA tail) into an lvt PMOS mirror, whose output n1 drives a wide lvt PMOS common-source stage against an NMOS current source. The feedforward OTA has its own nfet_01v8_lvt pair (19.3 uA tail) and lvt PMOS mirrors with B = 4 into OUT. Cn1 (three MIM plates, 4.9 pF) returns n1 to VDD. Every current is mirrored from the IBIAS diode (2.5 uA sunk). PMOS in the signal path are lvt because the standard device fails the 1.42 V trough at ss (see Device sweeps for the op-amp, section What follows for the op-amp).
 
 ## Sizes
 
@@ -17,7 +17,7 @@ The op-amp is a two-stage main path in parallel with a current-mirror feedforwar
 | Feedforward mirrors | XM14 to XM16 pfet_01v8_lvt, XM17 nfet_01v8 | 17/0.75, 10/1 | 9.6 to 11.5 uA |
 | Feedforward outputs | XM18 pfet_01v8_lvt, XM19 nfet_01v8 | 68/0.75, 40/1 | 40 uA, 47 uA |
 | Output header | XMH pfet_01v8, gate PD | 240/0.5 | carries XM6 and XM18 |
-| Cn1 | two cap_mim_m3_1 | 35 x 35 each | |
+| Cn1 | three cap_mim_m3_1 | 28.6 x 28.6 each | |
 
 The NMOS current sources use nfet_01v8 for low leakage. The feedforward NMOS mirror runs about 20 % high because XM16 sees a larger vds than its diode, so the driver carries the difference. With the operating-point gm values and Cn1 taken as the 4.9 pF of MIM plus the driver's 3.5 pF of gate capacitance, the feedforward zero gm1 gm2 / (Gm3 Cn1) lies at 340 kHz at tt, 446 kHz at ss and 293 kHz at ff, about a third of A2's crossover.
 
@@ -62,7 +62,7 @@ With IBIAS at 70 % and 130 % of nominal, A1's margin at C1 = 9 pF spans 53.4 to 
 
 ## Open points
 
-- A1 needs C1 of about 10 pF for 60 deg at ss (9 pF gives 57.9 deg). With the 4 pF in the resistor array it has 44 to 47 deg. A capacitor across R2 may recover part of this, because the input pair's gate capacitance at FB1 costs about 5 deg.
+- A1 needs C1 of about 10 pF for 60 deg at ss (9 pF gives 57.9 deg). With the 4 pF in the resistor array it has 44 to 47 deg. The macro took C1 = 9.6 pF and a 1.0 pF lead capacitor across R2, which gives back what the input pair's gate capacitance at FB1 costs (Design failures, section A1 margin at ff and -40 C).
 - A2's open-loop gain falls below 66 dB at ff with OUT = 0.4 V (62.9 dB) and at ss with OUT = 1.46 V (64.3 dB). A1's gain into 9 kOhm is 55 to 62 dB.
 - The driver load is 49 uA rather than 20 uA, for gain. Each op-amp draws about 132 uA with its bias.
 - Offset, noise and supply rejection were not simulated.
