@@ -5,8 +5,9 @@ The architecture was reviewed before design work, by reading and hand calculatio
 specification's limits and the worst corner of each case (R1 to R12). The first whole-macro cut was
 then reviewed with short runs on copies at crossings that the sign-off corners do not reach (R13 to
 R18). Each finding below has its failing case, its severity, the fix that was taken in, and the test
-or run that covers it. Figures are from the schematic (estimated wire loads), from the runs named in
-the last column. "Not run yet" means exactly that.
+or run that covers it. Figures are from the runs named in the last column. The op-amp has since been drawn, and the runs named "extracted" simulate both
+op-amps from its extracted netlist with the other blocks on the schematic. "Not run yet" means
+exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +26,9 @@ the last column. "Not run yet" means exactly that.
        A2's loop crossover, with Cn1 to VDD. C1 ended at 9.7 pF, because 4 pF left A1 at 44 to 47
        degrees (Design failures, section A1 phase margin with C1 = 4 pF).
      - loop bench at tt, ss and ff in sign-off (pm_a1_deg, pm_a2_deg, fc and t0 of both).
-       loop without C1 on a copy: A1 has 46.3, 53.0 and 41.9 degrees at tt, ss and ff with the
-       lead capacitor, 21.3, 28.3 and 16.7 without it (Design failures, section A1 margin at ff
-       and -40 C).
+       loop without C1 on copies of rnet, extracted (``make limit-cases``, Verification notes,
+       section Limit cases): A1 has 45.0, 50.4 and 41.2 degrees at tt, ss and ff with the lead
+       capacitor, 18.6, 24.8 and 14.2 without it.
    * - R2
      - serious
      - Every row at ss, -40 C, at the 1.42 V ripple trough: the standard PMOS needs about
@@ -42,8 +43,9 @@ the last column. "Not run yet" means exactly that.
      - dcgain and function at ss, 1.62 V, vid = +50 mV with +6 mV of offset: OUT must reach
        1.46 V, where the planned output devices clip near 1.42 V.
      - Driver and feedforward output PMOS sized for a saturation voltage of 0.1 V or less there.
-     - dcgain at ss with +6 mV and -6 mV added at INP, outside sign-off (Verification notes, section
-       Limit-case runs). emi at ss with vid = +50 mV is not run yet.
+     - dcgain at ss with +6 mV and -6 mV added at INP, extracted (``make limit-cases``,
+       Verification notes, section Limit cases): gain 9.956 to 9.961, OUT reaches 1.457 V. emi at
+       ss with vid = +50 mV in the same runs: -73 uV.
    * - R4
      - serious
      - Wake-up at ss with vstep = -50 mV: n1 starts at VDD and the first stage slews Cn1 with a
@@ -51,7 +53,8 @@ the last column. "Not run yet" means exactly that.
      - n1 is preset by a diode replica of the driver for about 2 us. The window is timed by a
        current from IBIAS into a MOS capacitor, so it opens when the bias arrives.
      - wake row at tt, ss and ff with vstep = +-50 mV, printing t_n1_a1_us and t_n1_a2_us.
-       The vstep sweep at ss is not run yet.
+       The vstep sweep at ss from -50 to +50 mV, extracted (``make limit-cases``): at most
+       5.56 us.
    * - R5
      - serious
      - offset, emi and wake with the bias at zero current: OUT sits on the resistor string near
@@ -73,8 +76,9 @@ the last column. "Not run yet" means exactly that.
      - serious
      - emi and model at every corner: the shift is far below what the default reltol resolves.
      - reltol 1e-5 and vntol 1 uV in the emi bench.
-     - Outside sign-off at tt: step halved, 100 mV and no interferer (Verification notes, section EMI
-       measurability).
+     - Outside sign-off at tt on the schematic: step halved, 100 mV and no interferer (Verification
+       notes, section EMI measurability). With the bridge on the VDD pin at tt, ss and ff,
+       extracted: the same three runs and reltol 1e-7 (Verification notes, section Limit cases).
    * - R8
      - serious
      - startup_time with the 1 ms ramp settles before the ramp ends, and ngspice reports a
@@ -106,8 +110,10 @@ the last column. "Not run yet" means exactly that.
      - The application's case, with the bridge fed from the disturbed VDD: a large C1 slows A1
        at 13.56 MHz.
      - C1 no larger than the margin needs.
-     - emi with the bridge on the VDD pin, with and without C1, is not run yet. C1 grew from
-       4 to 9.7 pF, which makes this run more important.
+     - emi with the bridge (four 5 kOhm arms) on the VDD pin at tt, ss and ff and under 20
+       mismatch samples at tt, extracted (``make limit-cases``, Verification notes, section Limit
+       cases): each op-amp shifts by 7 to 12 mV and the macro by at most 0.67 mV (ss), 0.49 mV
+       over the samples. The run without C1 was not made, because A1 needs C1 for its margin.
    * - R13
      - serious
      - pm_a1 at ff process, -40 C, 1.98 V, R and C low: 56.9 degrees, and 52.7 with 100 fF more
@@ -117,8 +123,11 @@ the last column. "Not run yet" means exactly that.
      - Row pm_a1_ff_temps of the project's own (loop at ff with -40 and 85 C) in sign-off. loop
        over tt, ss and ff with the passives high and low, 1.62 and 1.98 V, -40 and 85 C, outside
        sign-off (least 69.2 degrees). loop with and without C1 and the lead capacitor, and with the
-       extra capacitance, on copies (Design failures, section A1 margin at ff and -40 C). loop on
-       the extracted op-amp is not run yet.
+       extra capacitance, on copies (Design failures, section A1 margin at ff and -40 C). With the
+       op-amps extracted: 69.2, 72.7 and 65.3 degrees at tt, ss and ff and 65.3 at ff and -40 C
+       (sign-off run), at least 65.3 at the five crossings (``make crossings``), and 53.6 at ff
+       with C1 but no lead capacitor (``make limit-cases``). The drawn op-amp alone in A1's loop
+       holds 64.6 degrees at ff (opamp_pm in ``signoff run signoff/ncff_opamp.toml``).
    * - R14
      - serious
      - model_agreement at every corner: the macro's shift is a small difference of the two
@@ -137,7 +146,9 @@ the last column. "Not run yet" means exactly that.
        capacitor: Cn1 three plates of 28.6 um, C1 six of 28.13 um (9.60 pF at tt, as before) and
        the lead capacitor one of 22.21 um.
      - loop at ff and -40 C with the new C1 and no lead capacitor gives the old margin (56.9
-       degrees). drc of the drawn op-amp in sign-off is not run yet.
+       degrees). drc of the drawn op-amp, with its three 28.6 um Cn1 plates, passes the kit's
+       KLayout and Magic decks in ``signoff run signoff/ncff_opamp.toml``. C1 and the lead
+       capacitor are in rnet, which is not drawn yet, so no deck has checked their plates.
    * - R16
      - minor
      - offset, emi and wake at crossings refused with "no design supply current", because the
@@ -148,23 +159,24 @@ the last column. "Not run yet" means exactly that.
        fires draws at most 43 uA there.
      - Measurement tests of offset, emi and wake at five crossing names: a live current passes, a
        dead one fails, and the bounds hold on both sides. wake at ss and 85 C, emi at ss and 85 C
-       and offset at ff and 1.62 V print their figures (runs outside sign-off). The crossing runs
-       (Verification notes, section Crossings) are not run yet.
+       and offset at ff and 1.62 V print their figures (runs outside sign-off). emi and wake at
+       the five crossings, extracted (``make crossings``, Verification notes, section Crossings),
+       with supply currents from 243.5 to 315.9 uA. offset was not run at the crossings.
    * - R17
      - minor
      - emi at vid = 0 is the kindest input: at ss, vid = +50 mV gives -38 uV, and at ss and 85 C
        -70 uV, still far under the limit (the review's runs on copies of the first cut).
      - The datasheet gives the shift over the input range, not only at vid = 0.
-     - emi at vid = -50, 0 and +50 mV at each corner, in the limit-case runs (Verification notes,
-       section Limit-case runs), is not run yet.
+     - emi at vid = -50, 0 and +50 mV at tt, ss and ff, extracted (``make limit-cases``,
+       Verification notes, section Limit cases): the worst is -73 uV at ss with vid = +50 mV.
    * - R18
      - minor
      - wake at ss, vstep = +50 mV: OUT peaks at 1.480 V against a final 1.398 V about 3 us after
        release, and settles in 5.6 us.
      - Cause found, not a loop problem: the n1 preset window closes before A1's n1 reaches its
        level at ss, V1 stays low while the feedforward pole-zero pair settles, and A2 copies V1's
-       error nine times into OUT. No change to the macro. A longer preset window in the op-amp
-       would lower the peak to 1.442 V (copy).
+       error nine times into OUT. No change, because the wake row holds with 14 us to spare. A
+       preset window twice as long would lower the peak to 1.442 V (copy).
      - wake at ss with vstep = +-50 mV in sign-off (5.58 and 5.29 us). The waveform probe is
        recorded in Design failures, section Wake overshoot at ss with vstep = +50 mV. The vstep
-       sweep at ss in the limit-case runs is not run yet.
+       sweep at ss, extracted (``make limit-cases``): 3.57 to 5.56 us.

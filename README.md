@@ -18,28 +18,40 @@ OUT = REF + 10 (INP - INN). Ru is one 10 kOhm res_high_po unit, and all 20 units
 
 ## Results
 
-From the last whole sign-off run, `signoff run signoff/leeshift.toml` on 2026-12-24 at commit 2e2ff4e. Every figure is from the schematic (kit devices with junction areas and estimated wire loads). No block is drawn yet, so no figure is from an extracted layout. Verdict: SIGNOFF OPEN, because the model row is not built.
+From the last whole sign-off runs on 2026-12-24 at commit e33daac, `signoff run signoff/leeshift.toml` (SIGNOFF OPEN, because the model row is not built) and `signoff run signoff/ncff_opamp.toml` (SIGNOFF PASS). The op-amp is drawn, so both of the macro's op-amps are simulated from the netlist that Magic extracts from its layout (devices and wiring capacitance). The bias, the resistor array rnet and out_hold are not drawn yet and are simulated from their schematics with estimated wire loads. signoff labels a row "on the schematic" while any block in it is a schematic, so every macro row below carries that label, although the op-amps in it are extracted.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| function_tt, worst input error (mV) | at most 6.75 | 0.182 | | | met |
-| function, worst input error (mV) | at most 6.75 | 0.182 | 0.209 | 0.366 | met |
-| gain_low, least chord gain | at least 9.85 | 9.963 | 9.963 | 9.938 | met |
-| gain_high, greatest chord gain | at most 10.15 | 9.967 | 9.967 | 9.950 | met |
-| offset, mean +- 3 sigma of 50 samples (mV) | within +-6 | -3.20 to 3.71 | | | met |
-| pm_a1, A1 phase margin (deg) | at least 55 | 61.2 | 65.2 | 57.4 | met |
-| pm_a2, A2 phase margin (deg) | at least 55 | 94.3 | 92.6 | 95.0 | met |
-| emi_dc_shift, input-referred (mV) | within +-10 | -0.0023 | -0.0020 | -0.0016 | met |
-| supply_current (uA) | at most 360 | 266.7 | | | met |
-| powerdown_current (uA) | at most 1 | | | 0.092 | met |
-| wake, vstep = +-50 mV (us) | at most 20 | 3.9 to 4.1 | 5.2 to 5.5 | 3.3 to 3.8 | met |
-| startup_time, 1 us and 1 ms ramps (us) | at most 20 | 3.9 and 0 | 9.3 and 0 | 2.4 and 0 | met |
-| startup_level (mV) | within +-50 | -1.7 | -2.1 | -1.9 | met |
+| function_tt, worst input error (mV) | at most 6.75 | 0.212 | | | met |
+| function, worst input error (mV) | at most 6.75 | 0.212 | 0.249 | 0.429 | met |
+| gain_low, least chord gain | at least 9.85 | 9.957 | 9.957 | 9.928 | met |
+| gain_high, greatest chord gain | at most 10.15 | 9.961 | 9.961 | 9.940 | met |
+| offset, mean +- 3 sigma of 50 samples (mV) | within +-6 | -2.92 to 2.98 | | | met |
+| pm_a1, A1 phase margin (deg) | at least 55 | 69.2 | 72.7 | 65.3 | met |
+| pm_a2, A2 phase margin (deg) | at least 55 | 95.9 | 94.3 | 96.6 | met |
+| emi_dc_shift, input-referred (mV) | within +-10 | 0.0039 | 0.0023 | 0.0040 | met |
+| supply_current (uA) | at most 360 | 267.5 | | | met |
+| powerdown_current (uA) | at most 1 | | | 0.138 | met |
+| wake, vstep = +-50 mV (us) | at most 20 | 3.7 to 3.8 | 4.9 to 5.5 | 3.1 to 3.6 | met |
+| startup_time, 1 us and 1 ms ramps (us) | at most 20 | 3.3 and 0 | 9.7 and 0 | 2.6 and 0 | met |
+| startup_level (mV) | within +-50 | -2.0 | -2.5 | -2.3 | met |
+| pm_a1_ff_temps, A1 margin at ff, -40 and 85 C (deg) | at least 55 | | | 65.3 and 65.3 | met (own row) |
 | model_agreement (dB) | within +-3 | | | | open, the model is not built |
-| bandwidth, stretch (MHz) | at least 1 | 0.75 | 0.70 | 0.83 | missed, stretch |
-| cmrr, stretch, 50 samples (dB) | at least 80 | 61.2 to 78.5 | | | missed, stretch |
+| bandwidth, stretch (MHz) | at least 1 | 0.66 | 0.62 | 0.74 | missed, stretch |
+| cmrr, stretch, 50 samples (dB) | at least 80 | 60.3 to 72.9 | | | missed, stretch |
 
-The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). What is not built or not met yet is listed in signoff/pending, which CI prints.
+The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The same benches at five crossings of the supply, temperature and passive ranges, and the review's limit cases, are in doc/verification.md. What is not built or not met yet is listed in signoff/pending, which CI prints.
+
+The drawn op-amp (layout/ncff_opamp.py, 90.8 x 164.0 um, 14888 um2):
+
+| Check | Result |
+|---|---|
+| drc, the kit's KLayout and Magic decks | no violation |
+| lvs, netgen against cells/ncff_opamp.spice | 40 devices and 8 ports match |
+| opamp_pm, one op-amp in A1's loop, at least 55 deg | 68.8, 72.6 and 64.6 deg at tt, ss and ff, extracted (72.1, 75.3 and 68.5 on the schematic) |
+| planted fault, Cn1's bottom plate on VSS | caught by lvs |
+
+![ncff_opamp layout](doc/ncff_opamp_layout.png)
 
 ## Ports
 
@@ -54,26 +66,39 @@ The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors h
 
 ## Running it
 
-The project needs ngspice 45, the SKY130 kit under PDK_ROOT, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on this machine. signoff runs every bench at the three corners and under mismatch and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off.
+The project needs ngspice 45, Magic, Netgen, KLayout's Python module, the SKY130 kit under PDK_ROOT, Python 3.11, and `signoff`, the sign-off command installed on this machine. signoff runs every bench at the three corners and under mismatch, checks the drawn op-amp with the kit's DRC decks and netgen, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off.
 
 The function bench at the typical corner (the macro doing its job):
 
     signoff sim signoff/leeshift.toml function --corner tt
 
-The tests (the measurement code's pytest suite, then the whole sign-off run, then the open items):
+The tests, which first build build/venv from requirements.txt and draw the op-amp into build/gds, then run the measurement code's pytest suite, the whole sign-off run of each configuration in signoff/, and print the open items:
 
     make test
 
-`bash .ci/run` installs the Python packages into build/venv and runs `make test`, which is what CI does.
+`bash .ci/run` checks the tools, installs make and patch if they are missing, and runs `make test`, which is what CI does.
+
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make layout` | draws build/gds/ncff_opamp.gds with layout/ncff_opamp.py (KLayout's Python, from PYTHON_EXE) |
+| `make layout-png` | renders doc/ncff_opamp_layout.png from it |
+| `make crossings` | function, loop, wake, startup, supply and emi at five crossings of the ranges (design/crossings.toml), table in build/crossings.md |
+| `make limit-cases` | the design review's limit cases (design/limit_cases.toml), table in build/limit_cases.md |
+| `make headroom` | vds - vdsat of every device at the ripple trough |
+
+The crossing and limit-case runs are outside CI. Each fails if a run fails, prints no figure or misses a row.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block: ncff_opamp, bias, rnet, out_hold, and the top level leeshift |
+| layout/ | the klayout.db script that draws ncff_opamp, and its renderer |
 | benches/ | one ngspice deck a bench, around benches/macro_fixture.inc (the bench conditions) |
 | measure/ | the measurement code that the benches' post scripts run |
-| tests/ | its tests, with inputs in tests/cases/ and the planted fault in tests/faults/ |
-| design/ | design decks: device sweeps, block harnesses, the headroom run |
-| doc/ | the design review table, design failures, verification notes, device sweeps |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| tests/ | its tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
+| design/ | design decks: device sweeps, block harnesses, the headroom run, the crossing and limit-case configurations |
+| doc/ | the design review table, design failures, verification notes, device sweeps, the layout picture |
+| signoff/ | the sign-off configurations, the locked limits and the open items |

@@ -1,6 +1,6 @@
 # Design failures
 
-Each failure met while building the macro, with its cause and fix. Figures are from schematic simulation with estimated wire loads.
+Each failure met while building the macro, with its cause and fix. The figures are from the schematic, with estimated wire loads in the op-amp until it was drawn, and each entry names its run.
 
 ## A1 phase margin with C1 = 4 pF
 
@@ -80,4 +80,4 @@ The lead capacitor also changes A1's share of the supply rectification. At tt, A
 - Seen: OUT peaks at 1.480 V 3.1 us after PD release against a final 1.398 V, and settles in 5.58 us (`signoff sim signoff/leeshift.toml wake --corner ss --at vstep=50m`). Without the lead capacitor it takes 5.64 us.
 - Cause: the n1 preset window closes 1.9 us after release, about 1 us after the bias arrives, while A1's n1 is still 104 mV above its operating level (1.013 V against 0.909 V). Cn1 is pulled down from VDD by the replica's 2.5 uA and the first stage's tail, through a transmission gate with little overdrive at ss and -40 C (n1 stood 113 mV above the replica node 1.8 us after release), and the window is too short for that at ss. A1's driver then conducts too little, the feedforward path holds V1 alone and V1 sits 60 to 75 mV low. A2 settles first and follows OUT = 10 INP - 9 V1, so OUT rises above its final value. V1's error then decays as a single exponential with a time constant of 0.57 us, the slow pole-zero pair of the feedforward compensation, and OUT falls with it. This is not a stability problem. A1 has 75.5 and A2 92.6 degrees at ss, and there is no ringing at either crossover.
 - Probes: a copy of the wake deck at ss saved V1, FB1, FB2, both n1, both replica nodes and the preset window. With the window twice as long (six MOS capacitors instead of three, on a copy of the op-amp), A1's n1 is within 2 mV of its level when the window closes, OUT peaks at 1.442 V and settles in 4.63 us. With the main tail doubled (copy), V1's error is gone 3 us after release and OUT settles in 2.97 us, but it peaks at 1.52 V because A2 also gets faster.
-- Fix: none in the macro's schematic, because the cause is not the loop. The wake row holds with 14 us to spare. If the overshoot must go, a longer preset window in the op-amp is the fix, and it belongs with the drawing of the op-amp.
+- Fix: none, because the cause is not the loop and the wake row holds with 14 us to spare. The preset window stays at three MOS capacitors in the drawn op-amp. If the overshoot must go, six capacitors lower the peak to 1.442 V (the copy above).
