@@ -8,12 +8,9 @@ logs=build/crossings
 jobs_at_once=3
 
 cd "$(dirname "$0")/.."
-for tool in signoff python3 git; do
-    command -v "$tool" >/dev/null || { echo "crossings: $tool is not on PATH" >&2; exit 1; }
-done
-for file in "$config" design/sim_table.py; do
-    [[ -f $file ]] || { echo "crossings: $file is missing" >&2; exit 1; }
-done
+NAME=crossings
+source design/sim_runs.sh
+require "$config" design/sim_table.py
 signoff validate "$config" >/dev/null
 
 rm -rf "$logs"
@@ -24,12 +21,9 @@ start=$SECONDS
 # Each bench has one run folder that signoff empties on every call, so the corners
 # of a bench run one after the other, and at most three benches run at once.
 run_bench() {
-    local bench=$1 corner status
+    local bench=$1 corner
     for corner in "${corners[@]}"; do
-        status=0
-        signoff sim "$config" "$bench" --corner "$corner" -j 1 >"$logs/$bench.$corner.log" 2>&1 || status=$?
-        echo "$status" >"$logs/$bench.$corner.log.rc"
-        echo "crossings: $bench at $corner exited $status"
+        sim_logged "$config" "$logs/$bench.$corner.log" "$bench" --corner "$corner"
     done
 }
 
@@ -51,10 +45,5 @@ for bench in "${benches[@]}"; do
 done
 
 status=0
-python3 design/sim_table.py "$manifest" --title "Crossings" --command "make crossings" \
-    --seconds $((SECONDS - start)) >build/crossings.md || status=$?
-cat build/crossings.md
-if (( status != 0 )); then
-    echo "crossings: a run failed, printed no figure or missed a row (build/crossings.md)" >&2
-fi
+write_table "$manifest" "Crossings" "make crossings" $((SECONDS - start)) build/crossings.md || status=$?
 exit "$status"

@@ -7,13 +7,10 @@ logs=build/limit_cases
 samples=20
 
 cd "$(dirname "$0")/.."
-for tool in signoff python3 git; do
-    command -v "$tool" >/dev/null || { echo "limit-cases: $tool is not on PATH" >&2; exit 1; }
-done
-for file in "$config" design/sim_table.py design/limit/variants.py benches/loop.sp cells/rnet.spice \
-        design/limit/emi_vid.sp design/limit/emi_bridge.sp; do
-    [[ -f $file ]] || { echo "limit-cases: $file is missing" >&2; exit 1; }
-done
+NAME=limit-cases
+source design/sim_runs.sh
+require "$config" design/sim_table.py design/limit/variants.py benches/loop.sp cells/rnet.spice \
+    design/limit/emi_vid.sp design/limit/emi_bridge.sp
 
 rm -rf "$logs"
 mkdir -p "$logs"
@@ -24,13 +21,8 @@ python3 design/limit/variants.py >"$logs/variants.txt"
 cat "$logs/variants.txt"
 signoff validate "$config" >/dev/null
 
-# One signoff sim call, its output in LOG and its exit status in LOG.rc
 sim() {
-    local log=$1 status=0
-    shift
-    signoff sim "$config" "$@" -j 1 >"$log" 2>&1 || status=$?
-    echo "$status" >"$log.rc"
-    echo "limit-cases: $* exited $status"
+    sim_logged "$config" "$@"
 }
 
 # RUNS
@@ -124,10 +116,5 @@ manifest=$logs/manifest.tsv
 } >"$manifest"
 
 status=0
-python3 design/sim_table.py "$manifest" --title "Limit cases" --command "make limit-cases" \
-    --seconds $((SECONDS - start)) >build/limit_cases.md || status=$?
-cat build/limit_cases.md
-if (( status != 0 )); then
-    echo "limit-cases: a run failed, printed no figure or missed a row (build/limit_cases.md)" >&2
-fi
+write_table "$manifest" "Limit cases" "make limit-cases" $((SECONDS - start)) build/limit_cases.md || status=$?
 exit "$status"
