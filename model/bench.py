@@ -1,0 +1,89 @@
+"""The model's command bench: block runs, the macro's AC probe, the model's shift and the transistors' own."""
+import math
+import sys
+import time
+
+from model import blocks, macro, netlist, shift
+from model.rectification import agreement_db
+from model.spice import Context, ModelError
+
+CARRIER_HZ = 13.56e6
+PEAK = 0.2
+SWEEP = "lin 1 13.56meg 13.56meg"
+
+
+def parameters(context):
+    """Everything the model takes from block simulations at this corner."""
+    text = context.netlist.read_text()
+    op = blocks.operating_point(context)
+    pairs = {name: (spec, blocks.pair_parameters(context, fingers, spec, op))
+             for name, (spec, fingers) in blocks.opamp_pairs(text).items()}
+    return text, op, pairs
+
+
+def run(context):
+    started = time.monotonic()
+    text, op, pairs = parameters(context)
+    frequency, response = blocks.held_response(context, op, SWEEP)
+    probed_frequency, phasors = macro.probe(context, SWEEP, PEAK)
+    if len(frequency) != 1 or len(probed_frequency) != 1 or not math.isclose(frequency[0], CARRIER_HZ, rel_tol=1e-6):
+        raise ModelError(f"block and probe runs are not at {CARRIER_HZ:g} Hz alone")
+    terms = shift.opamp_terms(op, pairs, response, phasors)
+    model = float(shift.macro(terms)[0])
+    transistors = macro.transient_pair(context)
+    source = netlist.provenance(text)
+
+    figures = []
+    try:
+        agreement = agreement_db(model, transistors.macro)
+    except ModelError as error:
+        print(f"model {model * 1e3:.5g} mV against transistors {transistors.macro * 1e3:.5g} mV", file=sys.stderr)
+        raise error
+    figures.append(("agreement_db", agreement))
+    figures += [("model_mv", 1e3 * model), ("transistor_mv", 1e3 * transistors.macro)]
+    for opamp in ("a1", "a2"):
+        figures.append((f"{opamp}_model_mv", 1e3 * float(terms[opamp].shift[0])))
+        figures.append((f"{opamp}_transistor_mv", 1e3 * getattr(transistors, opamp)))
+    second = float(terms["a2"].main.second_order[0] - terms["a1"].main.second_order[0])
+    figures.append(("second_order_mv", 1e3 * second))
+    feedforward = float(terms["a2"].feedforward.shift[0] - terms["a1"].feedforward.shift[0])
+    figures.append(("feedforward_share_pct", 100 * feedforward / model))
+    mismatch = max(abs(term.tail[0] - term.probed_tail[0]) / abs(term.probed_tail[0])
+                   for opamp in terms.values() for term in (opamp.main, opamp.feedforward))
+    figures.append(("tail_mismatch_pct", 100 * mismatch))
+    figures.append(("gm_main_us", 1e6 * pairs["main"][1].gm))
+    figures.append(("gp_main_per_v", pairs["main"][1].gp))
+    for opamp in ("a1", "a2"):
+        figures.append((f"{opamp}_it_na", 1e9 * abs(terms[opamp].main.summed[0])))
+
+    notes = [
+        f"op-amp netlist {source}, bias rnet and out_hold schematic",
+        f"model_mv and the a1 and a2 model terms come from the model, with block parameters from the {source} op-amp",
+        "transistor_mv and the a1 and a2 transistor shifts come from the emi transient with and without the "
+        f"interferer, op-amps {source}",
+        "second_order_mv is every second-order term of the main pairs, a check on the gp form, not the model's figure",
+        f"run time {time.monotonic() - started:.0f} s",
+    ]
+    return figures, notes
+
+
+def main():
+    try:
+        context = Context.from_env()
+        figures, notes = run(context)
+    except ModelError as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        if not math.isfinite(value):
+            print(f"model: error: {name} came out as {value}", file=sys.stderr)
+            return 1
+    for line in notes:
+        print(line.replace("=", " "))
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

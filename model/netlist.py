@@ -1,0 +1,86 @@
+"""The op-amp's input pairs as they stand in the netlist that sign-off simulates (schematic or extracted)."""
+from dataclasses import dataclass
+
+from model.spice import ModelError
+
+OPAMP = "ncff_opamp"
+
+
+@dataclass(frozen=True)
+class PairSpec:
+    name: str
+    tail: str
+    drains: tuple      # (INP side, INN side)
+
+
+MAIN = PairSpec("main", "tail1", ("n1", "m1"))
+FEEDFORWARD = PairSpec("feedforward", "tail3", ("fa", "fb"))
+
+
+@dataclass(frozen=True)
+class Finger:
+    name: str
+    nodes: tuple       # drain, gate, source, body as written
+    rest: str          # model name and parameters
+    gate: str          # INP or INN
+
+
+def subcircuit(text, name=OPAMP):
+    """Lines of one subcircuit, continuation lines joined."""
+    lines, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + line[1:].strip()
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == name
+            found = found or inside
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            lines.append(line)
+    if not found:
+        raise ModelError(f"no subcircuit {name} in the netlist")
+    return lines
+
+
+def fingers(text, pair):
+    """Every transistor whose gate is INP or INN and one of whose channel ends is the pair's tail."""
+    result = []
+    for line in subcircuit(text):
+        words = line.split()
+        if words[0][0].upper() not in "XM" or len(words) < 6:
+            continue
+        drain, gate, source, body = words[1:5]
+        if gate not in ("INP", "INN") or pair.tail not in (drain, source) or drain == source:
+            continue
+        other = source if drain == pair.tail else drain
+        expected = pair.drains[0] if gate == "INP" else pair.drains[1]
+        if other != expected:
+            raise ModelError(f"{words[0]}: gate {gate} and tail {pair.tail} but channel end {other}, not {expected}")
+        result.append(Finger(words[0], (drain, gate, source, body), " ".join(words[5:]), gate))
+    sides = {finger.gate for finger in result}
+    if sides != {"INP", "INN"}:
+        raise ModelError(f"the {pair.name} pair has no device on " + " and ".join(sorted({"INP", "INN"} - sides)))
+    counts = [sum(finger.gate == gate for finger in result) for gate in ("INP", "INN")]
+    if counts[0] != counts[1]:
+        raise ModelError(f"the {pair.name} pair has {counts[0]} devices on INP and {counts[1]} on INN")
+    return result
+
+
+def provenance(text):
+    """Whether the op-amp in this netlist was extracted from its layout or is the schematic."""
+    for raw in text.splitlines()[:5]:
+        if raw.startswith("*") and OPAMP in raw and "extracted" in raw.lower():
+            return "extracted"
+    for line in subcircuit(text):
+        if line.split()[0].upper().startswith("C") and "estimate" not in line:
+            return "extracted"
+    return "schematic"
