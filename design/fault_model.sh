@@ -1,0 +1,63 @@
+#!/usr/bin/env bash
+# The model bench on the project as it is and on a copy with the lead_cap_across_r3 fault planted.
+set -euo pipefail
+
+patch_file=tests/faults/lead_cap_across_r3.patch
+corners=(tt ss ff)
+logs=build/fault_model
+copy=build/fault_model/copy
+
+cd "$(dirname "$0")/.."
+root=$PWD
+NAME=fault-model
+source design/sim_runs.sh
+require signoff/leeshift.toml "$patch_file" build/gds/ncff_opamp.gds
+command -v patch >/dev/null || { echo "$NAME: patch is not on PATH" >&2; exit 1; }
+rm -rf "$logs"
+mkdir -p "$copy"
+start=$SECONDS
+
+# PATCHED COPY of the working tree, with the drawn op-amp
+git ls-files -z | xargs -0 -I{} cp --parents {} "$copy"/
+mkdir -p "$copy/build/gds"
+cp build/gds/ncff_opamp.gds "$copy/build/gds/"
+(cd "$copy" && patch -s -p1 <"$root/$patch_file")
+
+# RUNS, the project and its copy side by side
+status=0
+for corner in "${corners[@]}"; do
+    sim_logged signoff/leeshift.toml "$logs/project.$corner.log" model --corner "$corner" \
+        --out "build/signoff/fault_model.project" &
+    (cd "$copy" && sim_logged signoff/leeshift.toml "$root/$logs/fault.$corner.log" model --corner "$corner" \
+        --out "build/signoff/fault_model.fault") &
+    wait
+    for log in "$logs"/{project,fault}."$corner".log; do
+        [[ $(cat "$log.rc") == 0 ]] || status=1
+    done
+done
+
+# TABLE
+{
+    echo "# Model bench with and without the lead_cap_across_r3 fault"
+    echo
+    echo "\`make fault-model\` at $(git rev-parse --short HEAD), $(date -u +%F), in $((SECONDS - start)) s. Op-amps extracted."
+    echo
+    echo "| Corner | Netlist | model (uV) | transistors (uV) | agreement (dB) |"
+    echo "|---|---|---|---|---|"
+    for corner in "${corners[@]}"; do
+        for which in project fault; do
+            python3 - "$logs/$which.$corner.log" "$corner" "$which" <<'PY'
+import re, sys
+text = open(sys.argv[1]).read()
+figures = dict(re.findall(r"\b(model_mv|transistor_mv|agreement_db)=([-+0-9.eE]+)", text))
+if len(figures) != 3:
+    print(f"| {sys.argv[2]} | {sys.argv[3]} | run failed, see {sys.argv[1]} | | |")
+    sys.exit(1)
+print(f"| {sys.argv[2]} | {sys.argv[3]} | {1e3 * float(figures['model_mv']):.3f} | "
+      f"{1e3 * float(figures['transistor_mv']):.3f} | {float(figures['agreement_db']):.2f} |")
+PY
+        done
+    done
+} >"$logs/table.md" || status=1
+cat "$logs/table.md"
+exit "$status"
