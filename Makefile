@@ -48,9 +48,32 @@ headroom: build/corner/ss.spice
 	@cat build/headroom.md
 
 # RUNS OUTSIDE SIGN-OFF
-.PHONY: crossings limit-cases
+.PHONY: crossings limit-cases datasheet-runs mechanism sweep-frequency sweep-amplitude fault-model
 crossings: venv layout
 	bash design/crossings.sh
 
 limit-cases: venv layout
 	bash design/limit_cases.sh
+
+datasheet-runs: venv layout
+	bash design/datasheet.sh
+
+# MODEL SWEEPS at tt, ss and ff with transistor points at tt, CSVs in build/model
+sweep-frequency: venv layout
+	bash design/sweeps.sh frequency
+
+sweep-amplitude: venv layout
+	bash design/sweeps.sh amplitude
+
+# The model bench with and without the planted fault lead_cap_across_r3
+fault-model: venv layout
+	bash design/fault_model.sh
+
+# Supply rectification on schematic variants of the op-amp, which need no layout
+mechanism: venv
+	bash design/mechanism.sh
+
+# DATASHEET PLOTS from the last sign-off run and the model's sweeps in build/model
+.PHONY: plots
+plots: venv
+	python3 doc/plots.py --signoff build/signoff/leeshift --model build/model --out doc

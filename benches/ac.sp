@@ -17,5 +17,11 @@ meas ac f3db when gain_db=target fall=1
 let bw_mhz = f3db/1e6
 echo "bw_mhz = $&bw_mhz"
 echo "gain_lf_db = $&gain_lf_db"
+
+* Gain curve for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata ac.dat gain_db
 .endc
 .end
