@@ -18,12 +18,14 @@ mkdir -p "$logs" "$out"
 start=$SECONDS
 
 # MODEL CURVES at each corner, then the transistor points at tt
+# signoff empties a bench's run folder on every call, so each corner gets an out folder of its own.
+runs=build/signoff/sweeps
 status=0
 for corner in "${corners[@]}"; do
-    sim_logged "$config" "$logs/sweep.$corner.log" "sweep_$kind" --corner "$corner"
+    sim_logged "$config" "$logs/sweep.$corner.log" "sweep_$kind" --corner "$corner" --out "$runs.$kind.$corner"
     [[ $(cat "$logs/sweep.$corner.log.rc") == 0 ]] || status=1
 done
-sim_logged "$config" "$logs/points.tt.log" "points_$kind" --corner tt
+sim_logged "$config" "$logs/points.tt.log" "points_$kind" --corner tt --out "$runs.points_$kind"
 [[ $(cat "$logs/points.tt.log.rc") == 0 ]] || status=1
 if (( status != 0 )); then
     echo "$NAME: a run failed; logs in $logs" >&2
@@ -31,10 +33,12 @@ if (( status != 0 )); then
 fi
 
 # CSVS, one header each
-runs=build/signoff
-python3 design/sweep_collect.py "$out/sweep_$kind.csv" \
-    "${corners[@]/#/$runs/sweeps.sim.sweep_$kind/spec/sweep_$kind/}" --file "sweep_$kind.csv"
-python3 design/sweep_collect.py "$out/points_$kind.csv" "$runs/sweeps.sim.points_$kind/spec/points_$kind/tt" \
+folders=()
+for corner in "${corners[@]}"; do
+    folders+=("$runs.$kind.$corner/spec/sweep_$kind/$corner")
+done
+python3 design/sweep_collect.py "$out/sweep_$kind.csv" "${folders[@]}" --file "sweep_$kind.csv"
+python3 design/sweep_collect.py "$out/points_$kind.csv" "$runs.points_$kind/spec/points_$kind/tt" \
     --file "points_$kind.csv"
 python3 design/sweep_collect.py "$out/sweep_points.csv" --merge "$out"/points_*.csv
 grep -h "failed" "$out/points_$kind.csv" | sed "s/^/$NAME: transistor point /" || true

@@ -3,7 +3,7 @@ import math
 import sys
 import time
 
-from model import blocks, macro, netlist, shift
+from model import blocks, gain, macro, netlist, noise, offset, shift
 from model.rectification import agreement_db
 from model.spice import Context, ModelError
 
@@ -56,12 +56,18 @@ def run(context):
     for opamp in ("a1", "a2"):
         figures.append((f"{opamp}_it_na", 1e9 * abs(terms[opamp].main.summed[0])))
 
+    # GAIN ERROR, OFFSET AND NOISE, each against the macro where its module simulates it
+    for module in (gain, offset, noise):
+        figures += module.figures(context)
+
     notes = [
         f"op-amp netlist {source}, bias rnet and out_hold schematic",
         f"model_mv and the a1 and a2 model terms come from the model, with block parameters from the {source} op-amp",
         "transistor_mv and the a1 and a2 transistor shifts come from the emi transient with and without the "
         f"interferer, op-amps {source}",
         "second_order_mv is every second-order term of the main pairs, a check on the gp form, not the model's figure",
+        "gain_model, offset_model and noise_model figures come from the model, gain_macro and noise_macro from "
+        f"whole-macro runs with the op-amps {source}",
         f"run time {time.monotonic() - started:.0f} s",
     ]
     return figures, notes
