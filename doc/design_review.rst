@@ -71,11 +71,16 @@ exactly that.
      - The emi measurement prints each op-amp's own shift beside dc_shift_mv. The model is
        built as the difference.
      - emi at every corner prints a1_shift_mv and a2_shift_mv, whose difference is dc_shift_mv.
-       The model and its unit tests are not built yet.
+       Model unit tests (tests/test_model_rectification.py): equal terms give zero, swapped terms
+       flip the sign, a common mode in quadrature with Vd and angle Y of 90 degrees at phi = 0 give
+       zero, an exponential (tanh) pair returns gp = 1/(2 n UT) within 1 %, and signs that differ
+       fail with both numbers. model_agreement in sign-off at tt, ss and ff (-0.55, +1.04 and -0.44
+       dB at 4da5626, extracted op-amps, Model notes, section Results).
    * - R7
      - serious
      - emi and model at every corner: the shift is far below what the default reltol resolves.
-     - reltol 1e-5 and vntol 1 uV in the emi bench.
+     - reltol 1e-5 and vntol 1 uV in the emi bench and in the model bench's transients. The model
+       bench subtracts a run without interferer.
      - Outside sign-off at tt on the schematic: step halved, 100 mV and no interferer (Verification
        notes, section EMI measurability). With the bridge on the VDD pin at tt, ss and ff,
        extracted: the same three runs and reltol 1e-7 (Verification notes, section Limit cases).
@@ -136,8 +141,13 @@ exactly that.
        each op-amp from its own local phasors and the macro as the difference. The lead capacitor
        moved A1's term at tt from -28.3 to -25.9 uV and the macro's from -2.35 to -4.92 uV, so the
        model must include it.
-     - The model bench and its unit tests are not built yet. emi at every corner prints
-       a1_shift_mv and a2_shift_mv.
+     - The model bench prints each op-amp's term beside the transient's own a1 and a2 shifts at
+       every corner in sign-off (printed, not locked): 51.4 against 54.1 uV and 55.2 against 58.0
+       uV at tt, and within 1.4 dB at ss and ff. The silencing runs at tt, ss and ff on the
+       schematic (``make mechanism``, Supply rectification in the op-amps): the driver loop on a
+       quiet supply cuts each op-amp's shift 8 to 128 times, an ideal tail raises it by 25 to 28 %,
+       and OUT's ripple sets 70 to 76 % of the macro's figure. The model follows the sign from the
+       schematic (-5.72 against -4.92 uV at tt) to the extracted op-amps (+3.71 against +3.95 uV).
    * - R15
      - serious
      - Drawing the op-amp: Cn1 and C1 followed different MIM plate policies, and C1's comment cited

@@ -18,7 +18,7 @@ OUT = REF + 10 (INP - INN). Ru is one 10 kOhm res_high_po unit, and all 20 units
 
 ## Results
 
-From the last whole sign-off runs on 2026-12-24 at commit e33daac, `signoff run signoff/leeshift.toml` (SIGNOFF OPEN, because the model row is not built) and `signoff run signoff/ncff_opamp.toml` (SIGNOFF PASS). The op-amp is drawn, so both of the macro's op-amps are simulated from the netlist that Magic extracts from its layout (devices and wiring capacitance). The bias, the resistor array rnet and out_hold are not drawn yet and are simulated from their schematics with estimated wire loads. signoff labels a row "on the schematic" while any block in it is a schematic, so every macro row below carries that label, although the op-amps in it are extracted.
+From the whole sign-off runs on 2026-12-24 at commit e33daac, `signoff run signoff/leeshift.toml` (SIGNOFF OPEN, because the model row was not built then) and `signoff run signoff/ncff_opamp.toml` (SIGNOFF PASS), and for model_agreement from the model bench at commit 4da5626 (`signoff sim signoff/leeshift.toml model --corner C`). The cells and the benches of the other rows did not change between the two commits. The op-amp is drawn, so both of the macro's op-amps are simulated from the netlist that Magic extracts from its layout (devices and wiring capacitance). The bias, the resistor array rnet and out_hold are not drawn yet and are simulated from their schematics with estimated wire loads. signoff labels a row "on the schematic" while any block in it is a schematic, so every macro row below carries that label, although the op-amps in it are extracted.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -36,11 +36,24 @@ From the last whole sign-off runs on 2026-12-24 at commit e33daac, `signoff run 
 | startup_time, 1 us and 1 ms ramps (us) | at most 20 | 3.3 and 0 | 9.7 and 0 | 2.6 and 0 | met |
 | startup_level (mV) | within +-50 | -2.0 | -2.5 | -2.3 | met |
 | pm_a1_ff_temps, A1 margin at ff, -40 and 85 C (deg) | at least 55 | | | 65.3 and 65.3 | met (own row) |
-| model_agreement (dB) | within +-3 | | | | open, the model is not built |
+| model_agreement (dB) | within +-3 | -0.55 | +1.04 | -0.44 | met |
 | bandwidth, stretch (MHz) | at least 1 | 0.66 | 0.62 | 0.74 | missed, stretch |
 | cmrr, stretch, 50 samples (dB) | at least 80 | 60.3 to 72.9 | | | missed, stretch |
 
-The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The same benches at five crossings of the supply, temperature and passive ranges, and the review's limit cases, are in doc/verification.md. What is not built or not met yet is listed in signoff/pending, which CI prints.
+The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The same benches at five crossings of the supply, temperature and passive ranges, and the review's limit cases, are in doc/verification.md. What is not built or not met yet is listed in signoff/pending, which CI prints. The datasheet, with every figure, its conditions and the run that made it, is doc/datasheet.md.
+
+Planted faults, each a patch in tests/faults/ that signoff applies to a copy and must see fail:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| startup_never_fires | the start-up enable switch takes PD where it needs PDB | function_tt |
+| lead_cap_across_r3 | the lead capacitor wired across R3 instead of R2; it also turns the model's DC shift at tt from +3.71 to -2.18 uV | pm_a1 at ff |
+| cn1_bottom_plate_on_vss (drawn op-amp) | Cn1's bottom plate drawn to VSS | lvs |
+
+
+## The model
+
+model/ is a Python package (numpy, scipy) that predicts the gain error, the offset spread, the input noise and the DC shift from supply ripple, with its parameters from block simulations at the same corner. The shift is the input pairs' second-order term, dVos = gp Re{It conj(Vd)} / (2 gm), for each op-amp from its own local phasors, and the macro's as A2's less A1's. The command bench `model` in the sign-off configuration runs the block simulations through the netlist that signoff hands it (the op-amp extracted), compares the model with its own emi transient less a run without the interferer, and prints model_agreement, each op-amp's term beside its transient shift, and the gain, offset and noise figures beside the macro's own. Model notes (doc/model.md) give the equations, the parameters, the results and what the model leaves out.
 
 The drawn op-amp (layout/ncff_opamp.py, 90.8 x 164.0 um, 14888 um2):
 
@@ -87,8 +100,14 @@ Other targets:
 | `make crossings` | function, loop, wake, startup, supply and emi at five crossings of the ranges (design/crossings.toml), table in build/crossings.md |
 | `make limit-cases` | the design review's limit cases (design/limit_cases.toml), table in build/limit_cases.md |
 | `make headroom` | vds - vdsat of every device at the ripple trough |
+| `make sweep-frequency` | the model's DC shift and PSRR from 1 MHz to 1 GHz at tt, ss and ff, emi transient points at 1, 13.56 and 100 MHz at tt, CSVs in build/model |
+| `make sweep-amplitude` | the model's DC shift from 10 mV to 1 V peak at 13.56 MHz, transient points at 0.1, 0.4 and 1 V at tt |
+| `make fault-model` | the model bench with and without the planted fault lead_cap_across_r3, at tt, ss and ff |
+| `make mechanism` | the emi bench on schematic variants of the op-amp (quiet driver loop, ideal tail, capacitance on OUT) |
+| `make datasheet-runs` | the swing and slew benches at tt, ss and ff |
+| `make plots` | the datasheet's plots, from the last sign-off run and build/model |
 
-The crossing and limit-case runs are outside CI. Each fails if a run fails, prints no figure or misses a row.
+These runs are outside CI. The crossing and limit-case runs fail if a run fails, prints no figure or misses a row. The sweeps record a transistor point that fails as failed, with its reason, and go on.
 
 ## Layout of the project
 
@@ -98,6 +117,7 @@ The crossing and limit-case runs are outside CI. Each fails if a run fails, prin
 | layout/ | the klayout.db script that draws ncff_opamp, and its renderer |
 | benches/ | one ngspice deck a bench, around benches/macro_fixture.inc (the bench conditions) |
 | measure/ | the measurement code that the benches' post scripts run |
+| model/ | the model and its command bench, with its block decks in benches/model/ |
 | tests/ | its tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | design/ | design decks: device sweeps, block harnesses, the headroom run, the crossing and limit-case configurations |
 | doc/ | the design review table, design failures, verification notes, device sweeps, the layout picture |

@@ -55,13 +55,14 @@ Each figure names one of the runs below. The op-amp is drawn, and every macro ru
 | C, limit-case runs (`make limit-cases`) | 2026-12-24 | e33daac | schematic, op-amps extracted | DC shift over the input range, the application case |
 | D, datasheet runs (`make datasheet-runs`) | 2026-12-24 | 1093c31, with the slew and swing decks not yet committed | schematic, op-amps extracted | output swing, slew rate |
 | E, ac bench by `signoff sim` at tt, ss and ff | 2026-12-24 | 838ee77, with the gain curve written out | schematic, op-amps extracted | the gain curve |
-| F, the model's noise and sweep runs | not run yet | | model | input noise, PSRR and DC shift against frequency and amplitude |
+| F, the model bench (`signoff sim signoff/leeshift.toml model --corner C`) at tt, ss and ff | 2026-12-24 | 4da5626 | model, with block runs and the macro's own runs on the schematic, op-amps extracted | model_agreement, input noise, the model's gain and offset, PSRR at 13.56 MHz |
+| G, the model's sweeps (`make sweep-frequency`, `make sweep-amplitude`) | 2026-12-24 | 04bd530, model code as at 4da5626 | model, with emi transient points on the schematic, op-amps extracted | DC shift and PSRR against frequency, DC shift against amplitude |
 
 The cells, the benches that the rows use and the drawn op-amp are the same at e33daac, 838ee77 and 1093c31. Run E only adds the curve's output to the ac bench, and its bandwidth figures equal those of run A. Run D uses two new benches in the same bench conditions.
 
 ## Specification rows at every corner
 
-The whole sign-off run of the macro (run A) ended SIGNOFF OPEN, because the model row was not built. Every other row that gates is met on the schematic, in signoff's sense above. A cell that reads "not set" is a corner at which the specification does not set the row. The two stretch rows are printed and gate nothing.
+The whole sign-off run of the macro (run A) ended SIGNOFF OPEN, because the model row was not built then. Every other row that gates is met on the schematic, in signoff's sense above, and the model row is met at every corner in run F. A cell that reads "not set" is a corner at which the specification does not set the row. The two stretch rows are printed and gate nothing.
 
 | Row | Conditions | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
@@ -79,11 +80,11 @@ The whole sign-off run of the macro (run A) ended SIGNOFF OPEN, because the mode
 | startup_time, 1 us / 1 ms ramp (us) | VDD ramp from 0, PD low, vid = 50 mV, from the ramp's end | at most 20 | 3.33 / 0 | 9.67 / 0 | 2.62 / 0 | met on the schematic |
 | startup_level, 1 us / 1 ms ramp (mV) | final OUT - (REF + 0.5 V) | within +-50 | -1.95 / -1.94 | -2.53 / -2.49 | -2.25 / -2.25 | met on the schematic |
 | pm_a1_ff_temps (deg), the project's own row | ff process, 1.98 V, R and C low, at -40 and 85 C | at least 55 | not set | not set | 65.3 and 65.3 | met on the schematic |
-| model_agreement (dB) | model against transistors, DC shift at 200 mV, 13.56 MHz | within +-3 | not measured | not measured | not measured | open, the model was not built at commit e33daac |
+| model_agreement (dB) | model against transistors, DC shift at 200 mV, 13.56 MHz | within +-3 | -0.55 | +1.04 | -0.44 | met on the schematic (run F) |
 | bandwidth, stretch (MHz) | closed-loop -3 dB | at least 1 | 0.658 | 0.617 | 0.736 | missed on the schematic, stretch |
 | cmrr, stretch (dB) | 100 Hz, every one of 50 mismatch samples | at least 80 | 60.3 to 72.9 | not set | not set | missed on the schematic, stretch |
 
-Every figure in this table is from run A, on the schematic with the op-amps extracted. The function, loop, wake, start-up, supply and emi benches also meet their rows at five crossings of the supply, temperature and passive ranges (Verification notes, section Crossings).
+Every figure in this table is from run A, on the schematic with the op-amps extracted, except model_agreement, which is from run F: the model against the bench's own emi transient, with and without the interferer, on the same netlist. The model's own figures are in Model notes, section Results. The function, loop, wake, start-up, supply and emi benches also meet their rows at five crossings of the supply, temperature and passive ranges (Verification notes, section Crossings).
 
 ## Electrical characteristics
 
@@ -119,8 +120,13 @@ Minimum and maximum are over tt, ss and ff, and typical is tt, unless the condit
 | Linear output range, high end | as above | | 1.563 | 1.730 | 1.888 | V | schematic, op-amps extracted | D |
 | Output slew rate, rising | steepest slope, vid -50 to +50 mV step | | 4.13 | 5.24 | 6.48 | V/us | schematic, op-amps extracted | D |
 | Output slew rate, falling | as above, +50 to -50 mV | | 3.40 | 4.58 | 5.83 | V/us | schematic, op-amps extracted | D |
-| Input noise | | | not measured | not measured | not measured | | model | F |
-| PSRR at 13.56 MHz | input-referred | | not measured | not measured | not measured | dB | model | F |
+| Input noise density | 1 kHz, macro's .noise, ideal sources | | 86.2 | 94.4 | 99.1 | nV/rtHz | schematic, op-amps extracted | F |
+| Input noise density | 10 kHz, macro's .noise | | 73.9 | 82.1 | 86.1 | nV/rtHz | schematic, op-amps extracted | F |
+| Input noise, 0.1 to 10 Hz | macro's .noise | | 5.14 | 5.62 | 6.11 | uV rms | schematic, op-amps extracted | F |
+| Input noise, 10 Hz to 100 kHz | macro's .noise | | 23.9 | 26.4 | 27.5 | uV rms | schematic, op-amps extracted | F |
+| PSRR, input-referred | 13.56 MHz, AC probe of the macro | | 54.8 | 54.8 | 55.7 | dB | schematic, op-amps extracted | F |
+| PSRR, input-referred | 1 MHz to 1 GHz | | 49.1 | | 68.4 | dB | schematic, op-amps extracted | G |
+| DC shift from VDD ripple, model | 200 mV peak, 1 MHz to 1 GHz | within +-10 | -0.0203 | | 0.0041 | mV | model | G |
 | Area of the drawn op-amp | 90.8 x 164.0 um | | | 14888 | | um2 | layout | B |
 
 The supply current at ss is the operating-point current printed by the loop bench, because the supply bench runs only at tt and ff, where the specification sets its rows.
@@ -140,11 +146,16 @@ The CMRR is set by the match of the resistor units, which the design does not tr
 
 ### Input noise
 
-Not measured. No run has simulated the macro's noise yet. The figures will come from the model's noise run at tt, ss and ff (run F), which sets their bandwidth, and will be entered here with that run's date and commit.
+Input-referred, from a .noise of the whole macro driven from ideal input sources, so the bridge's own noise is not included (run F). The model beside it adds each op-amp's input-referred density, from a .noise of the op-amp block, and the resistor network's thermal noise.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Run |
-|---|---|---|---|---|---|---|
-| Input-referred noise | set by run F | not measured | not measured | not measured | | F, not run yet |
+| Figure | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| density at 1 kHz, macro / model | 94.4 / 94.4 | 86.2 / 86.3 | 99.1 / 99.2 | nV/rtHz |
+| density at 10 kHz, macro / model | 82.1 / 82.2 | 73.9 / 73.9 | 86.1 / 86.1 | nV/rtHz |
+| 0.1 to 10 Hz, macro / model | 5.62 / 5.63 | 5.14 / 5.14 | 6.11 / 6.11 | uV rms |
+| 10 Hz to 100 kHz, macro / model | 26.4 / 26.6 | 23.9 / 24.2 | 27.5 / 27.7 | uV rms |
+
+Each op-amp gives 65.6 nV/rtHz at 1 kHz at tt and the resistor network 17.3 nV/rtHz. ngspice's devices make no noise in a transient, so no transient figure stands beside these.
 
 ### Output swing
 
@@ -180,11 +191,21 @@ The edges show no stretch of constant slope. OUT is steepest within 100 ns of th
 
 ### PSRR against frequency
 
-Not measured yet. PSRR will come from the AC probe run of the model (run F), which gives the peak ripple at OUT and at the VDD pin for each corner and frequency. We give it input-referred, with the nominal gain of 10:
+From the AC probe run of the model, which gives the peak ripple at OUT and at the VDD pin for each corner and frequency, with the bench's bias tee and 50 Ohm source in place. We give it input-referred, with the nominal gain of 10:
 
 PSRR = 20 log10(VDD ripple / (OUT ripple / 10))
 
-The plot is drawn by `make plots` once that run exists. No PSRR figure is given until then.
+At 13.56 MHz it is 54.8, 55.7 and 55.6 dB at tt, ss and ff (run F), so 200 mV on VDD leaves 3.3 to 3.6 mV peak at OUT. Over 1 MHz to 1 GHz its least is 49.1 dB, at ss near 160 MHz (run G).
+
+![PSRR against frequency at tt, ss and ff, AC probe of the macro, schematic with op-amps extracted, run G](leeshift_psrr.png)
+
+### DC shift against frequency and amplitude
+
+The model's curve and the emi transient's points (run G, Model notes, section Against frequency and amplitude). The shift stays under 21 uV from 1 MHz to 1 GHz at every corner. At 1 V peak the transient run fails its own checks, because the supply current falls by 13 % under the interferer, and the plot marks it as failed.
+
+![DC shift against frequency, model at tt, ss and ff and transistor points at tt, run G](leeshift_shift_frequency.png)
+
+![DC shift against amplitude at 13.56 MHz, model at tt, ss and ff and transistor points at tt, run G](leeshift_shift_amplitude.png)
 
 ### DC shift over the input range
 
@@ -225,8 +246,8 @@ The plots are drawn by `make plots` from the last sign-off run and the model's s
 | closed-loop gain against frequency | ac bench, tt, ss and ff | schematic, op-amps extracted | E, with the bandwidth dots from A |
 | wake-up waveforms | wake bench, vid = +-50 mV | schematic, op-amps extracted | A |
 | offset and CMRR distributions | 50 samples at tt | schematic, op-amps extracted | A |
-| DC shift against frequency and against amplitude | the model as lines, the emi transient points as markers, failed points as crosses | model and schematic, op-amps extracted | F, not drawn yet |
-| PSRR against frequency | the model's AC probe | model | F, not drawn yet |
+| DC shift against frequency and against amplitude | the model as lines, the emi transient points as markers, failed points as crosses | model and schematic, op-amps extracted | G |
+| PSRR against frequency | the model's AC probe | schematic, op-amps extracted | G |
 
 ![Closed-loop gain at tt, ss and ff, schematic with op-amps extracted, run E](leeshift_gain.png)
 
@@ -236,8 +257,6 @@ The gain curve of run E was written by the ac bench of the sign-off configuratio
 
 ## Not measured yet
 
-- Input noise, PSRR against frequency, and the DC shift against frequency and amplitude. They come from the model's runs (run F), which had not been made when this datasheet was written.
-- The model_agreement row, which the sign-off run at e33daac could not judge because the model was not built.
 - The macro's area, because only the op-amp is drawn.
 - Every macro figure with the bias, the resistor array and the output hold extracted, for the same reason.
 - The supply and power-down current at ss, and offset and CMRR at ss and ff, which the specification does not set and no run has made.

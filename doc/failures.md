@@ -81,3 +81,9 @@ The lead capacitor also changes A1's share of the supply rectification. At tt, A
 - Cause: the n1 preset window closes 1.9 us after release, about 1 us after the bias arrives, while A1's n1 is still 104 mV above its operating level (1.013 V against 0.909 V). Cn1 is pulled down from VDD by the replica's 2.5 uA and the first stage's tail, through a transmission gate with little overdrive at ss and -40 C (n1 stood 113 mV above the replica node 1.8 us after release), and the window is too short for that at ss. A1's driver then conducts too little, the feedforward path holds V1 alone and V1 sits 60 to 75 mV low. A2 settles first and follows OUT = 10 INP - 9 V1, so OUT rises above its final value. V1's error then decays as a single exponential with a time constant of 0.57 us, the slow pole-zero pair of the feedforward compensation, and OUT falls with it. This is not a stability problem. A1 has 75.5 and A2 92.6 degrees at ss, and there is no ringing at either crossover.
 - Probes: a copy of the wake deck at ss saved V1, FB1, FB2, both n1, both replica nodes and the preset window. With the window twice as long (six MOS capacitors instead of three, on a copy of the op-amp), A1's n1 is within 2 mV of its level when the window closes, OUT peaks at 1.442 V and settles in 4.63 us. With the main tail doubled (copy), V1's error is gone 3 us after release and OUT settles in 2.97 us, but it peaks at 1.52 V because A2 also gets faster.
 - Fix: none, because the cause is not the loop and the wake row holds with 14 us to spare. The preset window stays at three MOS capacitors in the drawn op-amp. If the overshoot must go, six capacitors lower the peak to 1.442 V (the copy above).
+
+## Model block at the wrong common mode
+
+- Seen: the first cut of the model bench agreed at tt (-0.55 dB) but read +1.37 dB at ss and -0.91 dB at ff, and the tail phasor that the held op-amp block predicted missed the one probed in the macro by 2.7 % at ss and 1.2 % at ff (`signoff sim` on a scratch copy of the model bench, op-amps extracted).
+- Cause: the op-amp block ran as a follower at REF (0.9 V), while the macro's inputs sit at VDD/2, which is 0.81 V at ss and 0.99 V at ff. The pair's gm, gp and output conductance were taken at the wrong operating point.
+- Fix: the block follows the bridge's common mode, VDD/2, and its 100 kOhm return sits as far from VDD/2 as REF, so the output carries A2's load current. The tail phasors now agree within 0.02 % and the agreement is -0.55, +1.04 and -0.44 dB at tt, ss and ff.
