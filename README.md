@@ -40,7 +40,7 @@ From the whole sign-off runs on 2026-12-24 at commit e33daac, `signoff run signo
 | bandwidth, stretch (MHz) | at least 1 | 0.66 | 0.62 | 0.74 | missed, stretch |
 | cmrr, stretch, 50 samples (dB) | at least 80 | 60.3 to 72.9 | | | missed, stretch |
 
-The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The same benches at five crossings of the supply, temperature and passive ranges, and the review's limit cases, are in doc/verification.md. What is not built or not met yet is listed in signoff/pending, which CI prints. The datasheet, with every figure, its conditions and the run that made it, is doc/datasheet.md.
+The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The same benches at five crossings of the supply, temperature and passive ranges, and the review's limit cases, are in doc/verification.md. What is not built or not met yet is listed in signoff/pending, which CI prints. The datasheet, with every figure, its conditions and the run that made it, is [doc/datasheet.md](doc/datasheet.md).
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy and must see fail:
 
