@@ -31,9 +31,8 @@ for corner in "${corners[@]}"; do
     (cd "$copy" && sim_logged signoff/leeshift.toml "$root/$logs/fault.$corner.log" model --corner "$corner" \
         --out "build/signoff/fault_model.fault") &
     wait
-    for log in "$logs"/{project,fault}."$corner".log; do
-        [[ $(cat "$log.rc") == 0 ]] || status=1
-    done
+    # A row that the fault makes the model miss is a finding, not a failed run: the table shows it.
+    [[ $(cat "$logs/project.$corner.log.rc") == 0 ]] || status=1
 done
 
 # TABLE
@@ -42,22 +41,24 @@ done
     echo
     echo "\`make fault-model\` at $(git rev-parse --short HEAD), $(date -u +%F), in $((SECONDS - start)) s. Op-amps extracted."
     echo
-    echo "| Corner | Netlist | model (uV) | transistors (uV) | agreement (dB) |"
-    echo "|---|---|---|---|---|"
+    echo "| Corner | Netlist | model (uV) | transistors (uV) | agreement (dB) | signoff sim |"
+    echo "|---|---|---|---|---|---|"
     for corner in "${corners[@]}"; do
         for which in project fault; do
-            python3 - "$logs/$which.$corner.log" "$corner" "$which" <<'PY'
+            python3 - "$logs/$which.$corner.log" "$corner" "$which" <<'PY' || status=1
 import re, sys
 text = open(sys.argv[1]).read()
+code = open(sys.argv[1] + ".rc").read().strip()
+verdict = "row met" if code == "0" else f"exit {code}, row missed"
 figures = dict(re.findall(r"\b(model_mv|transistor_mv|agreement_db)=([-+0-9.eE]+)", text))
 if len(figures) != 3:
-    print(f"| {sys.argv[2]} | {sys.argv[3]} | run failed, see {sys.argv[1]} | | |")
+    print(f"| {sys.argv[2]} | {sys.argv[3]} | run failed, see {sys.argv[1]} | | | exit {code} |")
     sys.exit(1)
 print(f"| {sys.argv[2]} | {sys.argv[3]} | {1e3 * float(figures['model_mv']):.3f} | "
-      f"{1e3 * float(figures['transistor_mv']):.3f} | {float(figures['agreement_db']):.2f} |")
+      f"{1e3 * float(figures['transistor_mv']):.3f} | {float(figures['agreement_db']):.2f} | {verdict} |")
 PY
         done
     done
-} >"$logs/table.md" || status=1
+} >"$logs/table.md"
 cat "$logs/table.md"
 exit "$status"

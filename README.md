@@ -18,7 +18,7 @@ OUT = REF + 10 (INP - INN). Ru is one 10 kOhm res_high_po unit, and all 20 units
 
 ## Results
 
-From the whole sign-off runs on 2026-12-24 at commit e33daac, `signoff run signoff/leeshift.toml` (SIGNOFF OPEN, because the model row was not built then) and `signoff run signoff/ncff_opamp.toml` (SIGNOFF PASS), and for model_agreement from the model bench at commit 4da5626 (`signoff sim signoff/leeshift.toml model --corner C`). The cells and the benches of the other rows did not change between the two commits. The op-amp is drawn, so both of the macro's op-amps are simulated from the netlist that Magic extracts from its layout (devices and wiring capacitance). The bias, the resistor array rnet and out_hold are not drawn yet and are simulated from their schematics with estimated wire loads. signoff labels a row "on the schematic" while any block in it is a schematic, so every macro row below carries that label, although the op-amps in it are extracted.
+From the whole sign-off runs of CI on a clean clone on 2026-12-24 at commit dc2114f (`bash .ci/run`, 201 s): `signoff run signoff/leeshift.toml` ended SIGNOFF PASS and `signoff run signoff/ncff_opamp.toml` SIGNOFF PASS. Every row other than model_agreement gave the same figures as the earlier run at e33daac, which the datasheet cites. The op-amp is drawn, so both of the macro's op-amps are simulated from the netlist that Magic extracts from its layout (devices and wiring capacitance). The bias, the resistor array rnet and out_hold are not drawn yet and are simulated from their schematics with estimated wire loads. signoff labels a row "on the schematic" while any block in it is a schematic, so every macro row below carries that label, although the op-amps in it are extracted.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|

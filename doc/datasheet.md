@@ -58,7 +58,7 @@ Each figure names one of the runs below. The op-amp is drawn, and every macro ru
 | F, the model bench (`signoff sim signoff/leeshift.toml model --corner C`) at tt, ss and ff | 2026-12-24 | 4da5626 | model, with block runs and the macro's own runs on the schematic, op-amps extracted | model_agreement, input noise, the model's gain and offset, PSRR at 13.56 MHz |
 | G, the model's sweeps (`make sweep-frequency`, `make sweep-amplitude`) | 2026-12-24 | 04bd530, model code as at 4da5626 | model, with emi transient points on the schematic, op-amps extracted | DC shift and PSRR against frequency, DC shift against amplitude |
 
-The cells, the benches that the rows use and the drawn op-amp are the same at e33daac, 838ee77 and 1093c31. Run E only adds the curve's output to the ac bench, and its bandwidth figures equal those of run A. Run D uses two new benches in the same bench conditions.
+CI on a clean clone at dc2114f (`bash .ci/run` on 2026-12-24) ran the whole sign-off again and ended SIGNOFF PASS for the macro and for the op-amp. Every row of run A, and model_agreement of run F, came out to the same figures there. The cells, the benches that the rows use and the drawn op-amp are the same at e33daac, 838ee77, 1093c31 and dc2114f. Run E only adds the curve's output to the ac bench, and its bandwidth figures equal those of run A. Run D uses two new benches in the same bench conditions.
 
 ## Specification rows at every corner
 

@@ -42,7 +42,15 @@ Model bench, `signoff sim signoff/leeshift.toml model --corner C` at commit 4da5
 - The tail phasor that the held block predicts matches the one probed in the macro within 0.02 %.
 - The model also follows the sign. With the op-amps on the schematic (`--schematic` at tt, same commit) the shift is negative, -5.72 uV in the model against -4.92 uV on transistors (+1.30 dB). The extracted netlist, with its own fingers, junction areas and wiring capacitance, turns it positive, and the model turns with it.
 
-The planted fault lead_cap_across_r3 moves the lead capacitor from R2 to R3. At tt it turns the macro's shift from +3.71 to -2.18 uV in the model and from +3.95 to -1.68 uV on transistors (a run on a patched copy). `make fault-model` repeats this at every corner. In sign-off the fault is caught by pm_a1 at ff.
+The planted fault lead_cap_across_r3 moves the lead capacitor from R2 to R3. In sign-off it is caught by pm_a1 at ff (53.1 degrees). `make fault-model` runs the model bench on the project and on a patched copy at every corner (2026-12-24, commit dc2114f, 253 s, op-amps extracted; uV):
+
+| Corner | Model, project / fault | Transistors, project / fault | Agreement, project / fault (dB) |
+|---|---|---|---|
+| tt | +3.71 / -2.18 | +3.95 / -1.68 | -0.55 / +2.27 |
+| ss | +2.65 / -3.65 | +2.35 / -2.91 | +1.04 / +1.96 |
+| ff | +3.77 / -0.72 | +3.97 / -0.21 | -0.44 / +10.68 |
+
+The fault turns the macro's shift negative at every corner, in the model as on transistors. At ff the two op-amps' terms then cancel to 0.6 %, and the gp form misses by 10.7 dB, so model_agreement fails there as well. Every second-order term of the pairs gives -0.16 uV there, within 2.1 dB of the transistors. After that run the script was changed to report a row that the fault makes the model miss in its table rather than exit on it; its table step was checked on the recorded logs and gives the same figures.
 
 ### Against frequency and amplitude
 

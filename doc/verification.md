@@ -153,3 +153,5 @@ Each bench once at tt, `signoff sim signoff/leeshift.toml BENCH --corner tt -j 1
 The whole sign-off run (`signoff run signoff/leeshift.toml`, all corners, mismatch and the planted fault, on 8 cores) took about 40 s of wall time at commit 564ad3c, on the schematic.
 
 With both op-amps extracted, CI on a fresh clone of commit f4e946e (`bash .ci/run` with an empty HOME, 8 cores) took 149 s of wall time: building the venv and the layout, 203 pytest tests, the whole sign-off run of signoff/leeshift.toml (SIGNOFF OPEN, spec 106 s) and of signoff/ncff_opamp.toml (SIGNOFF PASS). CI aims at 30 minutes.
+
+With the model bench added, CI on a fresh clone of commit dc2114f (`bash .ci/run` with an empty HOME, 8 cores) took 201 s: 320 pytest tests, the sign-off run of signoff/leeshift.toml (SIGNOFF PASS, spec 149 s, both planted circuit faults caught in 7 s) and of signoff/ncff_opamp.toml (SIGNOFF PASS).
