@@ -149,7 +149,7 @@ Each bench once at tt, `signoff sim signoff/leeshift.toml BENCH --corner tt -j 1
 | startup | 4.6 |
 | ac | 1.9 |
 | cmrr | 40.8 |
-| model (op-amps extracted, commit 4da5626, run beside the ss and ff runs) | 77 |
+| model (its two transients side by side, op-amps extracted, commit 4da5626, run beside the ss and ff runs) | 77 |
 
 The whole sign-off run (`signoff run signoff/leeshift.toml`, all corners, mismatch and the planted fault, on 8 cores) took about 40 s of wall time at commit 564ad3c, on the schematic.
 
