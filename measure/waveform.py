@@ -196,12 +196,16 @@ def whole_periods(start, stop, frequency):
     return start, start + periods / frequency, periods
 
 
-def fundamental_amplitude(t, y, start, periods, frequency, points_per_period=256):
-    """Peak amplitude of the component of y at frequency, over whole periods from start."""
+def fundamental_phasor(t, y, start, periods, frequency, points_per_period=256):
+    """Peak phasor of the component of y at frequency, over whole periods from start, phase taken at start."""
     stop = start + periods / frequency
     _covered(t, start, stop)
     count = periods * points_per_period
     grid = start + np.arange(count) / (points_per_period * frequency)
     samples = np.interp(grid, t, y)
-    phasor = np.sum(samples * np.exp(-2j * np.pi * frequency * (grid - start)))
-    return float(2.0 * abs(phasor) / count)
+    return complex(2.0 * np.sum(samples * np.exp(-2j * np.pi * frequency * (grid - start))) / count)
+
+
+def fundamental_amplitude(t, y, start, periods, frequency, points_per_period=256):
+    """Peak amplitude of the component of y at frequency, over whole periods from start."""
+    return abs(fundamental_phasor(t, y, start, periods, frequency, points_per_period))

@@ -38,7 +38,7 @@ def run(context):
         agreement = agreement_db(model, transistors.macro)
     except ModelError as error:
         print(f"model {model * 1e3:.5g} mV against transistors {transistors.macro * 1e3:.5g} mV", file=sys.stderr)
-        raise error
+        raise
     figures.append(("agreement_db", agreement))
     figures += [("model_mv", 1e3 * model), ("transistor_mv", 1e3 * transistors.macro)]
     for opamp in ("a1", "a2"):

@@ -6,10 +6,10 @@ import numpy as np
 
 from model import acdata
 from model.blocks import HELD, TAILS
-from model.spice import ROOT, Context, ModelError, run_parallel
+from model.spice import ROOT, ModelError, run_parallel
 from measure import emi as emi_measure
 from measure.design import GAIN
-from measure.waveform import MeasureError, read_waveform, whole_periods, window_mean
+from measure.waveform import MeasureError, parse_number, read_waveform, whole_periods, window_mean
 
 EMI = ROOT / "benches" / "emi.sp"
 FIXTURE = ROOT / "benches" / "macro_fixture.inc"
@@ -73,16 +73,19 @@ class Shift:
     a2: float
 
 
-def transient_pair(context, frequency=CARRIER, peak=0.2, step=None, hertz=13.56e6):
+def transient_pair(context, frequency=CARRIER, peak=0.2, step=None):
     """The emi transient with the interferer and without it, run side by side in their own folders."""
+    try:
+        hertz = parse_number(frequency, "carrier")
+    except MeasureError as error:
+        raise ModelError(str(error)) from None
     runs = {}
     for name, level in (("with", peak), ("without", 0)):
         folder = context.folder / f"emi_{name}"
         folder.mkdir(exist_ok=True)
         title, body = emi_text(frequency, level, step)
-        sub = Context(context.header, context.netlist, folder, context.corner, context.vdd, context.temp, context.vref)
         path = folder / "emi.sp"
-        path.write_text(sub.compose(f"{title} ({name} interferer)", body))
+        path.write_text(context.compose(f"{title} ({name} interferer)", body))
         runs[name] = path
     run_parallel(list(runs.values()))
     return shift(runs["with"].parent, runs["without"].parent, hertz)
@@ -93,10 +96,10 @@ def shift(with_folder, without_folder, hertz):
     try:
         emi_measure.measure(["--dir", str(with_folder), "--base", BASE_WINDOW,
                              "--end", f"{END_WINDOW[0]}:{END_WINDOW[1]}", "--freq", str(hertz)])
+        start, stop, _ = whole_periods(*END_WINDOW, hertz)
         means = {}
         for name, folder in (("with", with_folder), ("without", without_folder)):
             wave = read_waveform(folder / "emi.dat", ["out", "v1", "idd"])
-            start, stop, _ = whole_periods(*END_WINDOW, hertz)
             means[name] = {column: window_mean(wave["time"], wave[column], start, stop) for column in ("out", "v1")}
     except MeasureError as error:
         raise ModelError(f"emi transient: {error}") from None

@@ -6,9 +6,6 @@ import numpy as np
 from model import rectification
 from model.blocks import HELD
 
-TERMINAL_NODES = ("inp", "inn", None, 0, 1)   # g1, g2, common source, INP drain, INN drain
-
-
 @dataclass
 class PairTerm:
     shift: np.ndarray        # V, input-referred, weighted into the op-amp's input

@@ -1,4 +1,5 @@
 """Decks around the sign-off netlist, ngspice runs and the values that they print."""
+import dataclasses
 import math
 import os
 import re
@@ -60,6 +61,10 @@ class Context:
         """A deck of the body with its own control block."""
         return self.compose(title, "\n".join([body.rstrip(), ".control", "set numdgt=15", control.rstrip(),
                                                ".endc", ".end"]))
+
+    def within(self, folder):
+        """The same corner and netlist, working in another folder."""
+        return dataclasses.replace(self, folder=Path(folder))
 
     def run(self, name, deck):
         """Run one deck in the run folder; return what ngspice printed, or fail on any ngspice error."""

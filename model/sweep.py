@@ -9,6 +9,7 @@ import numpy as np
 from model import blocks, macro, shift
 from model.bench import CARRIER_HZ, PEAK, parameters
 from model.spice import Context, ModelError
+from measure.waveform import parse_number
 
 FREQUENCY_SWEEP = "dec 10 1meg 1g"
 AMPLITUDES = [0.01, 0.02, 0.05, 0.1, 0.2, 0.5, 1.0]
@@ -16,10 +17,10 @@ CURVE_HEADER = ["corner", "freq_hz", "amp_v", "model_mv", "a1_model_mv", "a2_mod
                 "vdd_ripple_mv"]
 POINT_HEADER = ["corner", "freq_hz", "amp_v", "transistor_mv", "a1_mv", "a2_mv", "status"]
 
-# Transistor points at tt: carrier (Hz, SPICE text, largest time step) and peak on the pin (V).
+# Transistor points at tt: carrier, largest time step and peak on the pin (V).
 # The step keeps about 50 points a period, as the emi bench does at 13.56 MHz.
-FREQUENCY_POINTS = [(1e6, "1meg", "1.5n", PEAK), (13.56e6, "13.56meg", "1.5n", PEAK), (100e6, "100meg", "0.2n", PEAK)]
-AMPLITUDE_POINTS = [(13.56e6, "13.56meg", "1.5n", peak) for peak in (0.1, 0.4, 1.0)]
+FREQUENCY_POINTS = [("1meg", "1.5n", PEAK), ("13.56meg", "1.5n", PEAK), ("100meg", "0.2n", PEAK)]
+AMPLITUDE_POINTS = [("13.56meg", "1.5n", peak) for peak in (0.1, 0.4, 1.0)]
 
 
 def curve(context, sweep):
@@ -51,9 +52,10 @@ def curve_rows(corner, frequency, a1, a2, total, out, vdd, amplitudes=None):
     return rows
 
 
-def point(context, hertz, text, step, peak):
+def point(context, text, step, peak):
+    hertz = parse_number(text, "carrier")
     try:
-        result = macro.transient_pair(context, text, peak, step, hertz)
+        result = macro.transient_pair(context, text, peak, step)
     except ModelError as error:
         return [context.corner, hertz, peak, "", "", "", f"failed: {error}".replace(",", ";")]
     return [context.corner, hertz, peak, 1e3 * result.macro, 1e3 * result.a1, 1e3 * result.a2, "ok"]
@@ -83,12 +85,10 @@ def main(argv=None):
         write(context.folder / f"sweep_{args.kind}.csv", CURVE_HEADER, rows)
         results = []
         if args.points:
-            for index, (hertz, text, step, peak) in enumerate(points):
+            for index, (text, step, peak) in enumerate(points):
                 folder = context.folder / f"point_{index}"
                 folder.mkdir(exist_ok=True)
-                sub = Context(context.header, context.netlist, folder, context.corner, context.vdd, context.temp,
-                              context.vref)
-                results.append(point(sub, hertz, text, step, peak))
+                results.append(point(context.within(folder), text, step, peak))
             write(context.folder / f"points_{args.kind}.csv", POINT_HEADER, results)
     except ModelError as error:
         print(f"model.sweep: error: {error}", file=sys.stderr)
