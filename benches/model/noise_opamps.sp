@@ -19,7 +19,7 @@ R3 v1 fb2 {n3*runit} noisy=0
 
 * A2 AS A FOLLOWER AT REF
 Vin2 in2 0 dc {cm} ac 1
-Xa2 vdd 0 in2 a2_inn out ib2 pd pdb ncff_opamp
+Xa2 vdd 0 in2 a2_inn out ib2 pd pdb ncff_opamp_b7
 Ea2 a2_fb 0 out 0 1
 Va2 a2_inn a2_fb {cm - vref}
 R4 out fb2 {n4*runit} noisy=0

@@ -23,7 +23,7 @@ R3 v1 fb2 {n3*runit}
 
 * A2 HELD AT A2_LEVEL
 Va2_level a2_level 0 {vref}
-Xa2 vdd 0 inp a2_inn out ib2 pd pdb ncff_opamp
+Xa2 vdd 0 inp a2_inn out ib2 pd pdb ncff_opamp_b7
 Ba2 a2_inn 0 v = v(inp) + v(out) - v(a2_level)
 R4 out fb2 {n4*runit}
 Rload out 0 10meg
