@@ -22,17 +22,22 @@ $(VENV)/installed: requirements.txt
 
 # LAYOUT
 .PHONY: layout
-layout: build/gds/ncff_opamp.gds
+layout: build/gds/ncff_opamp.gds build/gds/ncff_opamp_b7.gds
 
+# A1 and A2 differ only in the feedforward output ratio B, the script's second argument
 build/gds/ncff_opamp.gds: layout/ncff_opamp.py
 	@mkdir -p $(@D)
-	$(KLAYOUT_PYTHON) layout/ncff_opamp.py $@
+	$(KLAYOUT_PYTHON) layout/ncff_opamp.py $@ 4
+
+build/gds/ncff_opamp_b7.gds: layout/ncff_opamp.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/ncff_opamp.py $@ 7
 
 .PHONY: layout-png
-layout-png: doc/ncff_opamp_layout.png
+layout-png: doc/ncff_opamp_layout.png doc/ncff_opamp_b7_layout.png
 
-doc/ncff_opamp_layout.png: layout/render.py build/gds/ncff_opamp.gds
-	$(KLAYOUT_PYTHON) layout/render.py build/gds/ncff_opamp.gds $@
+doc/%_layout.png: layout/render.py build/gds/%.gds
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/$*.gds $@
 
 # TESTS: measurement code, then every sign-off configuration, then the open items
 .PHONY: test

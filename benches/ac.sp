@@ -1,4 +1,4 @@
-leeshift ac: closed-loop -3 dB bandwidth at a gain of 10
+leeshift ac: closed-loop -3 dB bandwidth at a gain of 10, and the gain at 1 MHz
 .include benches/macro_fixture.inc
 Xdut vdd_pin 0 inp inn ref out pd leeshift
 
@@ -17,6 +17,11 @@ meas ac f3db when gain_db=target fall=1
 let bw_mhz = f3db/1e6
 echo "bw_mhz = $&bw_mhz"
 echo "gain_lf_db = $&gain_lf_db"
+
+* Gain at 1 MHz against the low-frequency gain, which shows a shelf that the -3 dB point can miss
+meas ac gain_1mhz find gain_db at=1e6
+let gain_1mhz_db = gain_1mhz - gain_lf_db
+echo "gain_1mhz_db = $&gain_1mhz_db"
 
 * Gain curve for the datasheet's plot
 set wr_singlescale

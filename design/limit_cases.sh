@@ -10,7 +10,7 @@ cd "$(dirname "$0")/.."
 NAME=limit-cases
 source design/sim_runs.sh
 require "$config" design/sim_table.py design/limit/variants.py benches/loop.sp cells/rnet.spice \
-    design/limit/emi_vid.sp design/limit/emi_bridge.sp
+    design/limit/emi_vid.sp benches/emi_bridge.sp
 
 rm -rf "$logs"
 mkdir -p "$logs"

@@ -12,7 +12,7 @@ NAME=mechanism
 source design/sim_runs.sh
 require "$config" design/mechanism/variants.py design/mechanism/table.py design/mechanism/ripple.py \
     design/mechanism/tail.sp benches/emi.sp \
-    cells/ncff_opamp.spice cells/leeshift.spice
+    cells/ncff_opamp.spice cells/ncff_opamp_b7.spice cells/leeshift.spice
 
 rm -rf "$folder"
 mkdir -p "$logs"

@@ -42,6 +42,7 @@ RISER = 0.4         # met3 riser, one a net
 RISER_PITCH = 0.8
 BAND_GAP = 1.5
 WELL = 0.4          # nwell beyond the n-tap rings
+DUMMY_GAP = 0.3     # broken diffusion beside a pair dummy
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "PD", "PDB"]
 
@@ -77,6 +78,7 @@ class Fingers:
     w: float
     gates: list
     nodes: list
+    spacing: float = 2 * CLEAR   # to the next array in the row
 
     @property
     def width(self):
@@ -111,10 +113,17 @@ def alternate(first, second, gates):
 
 
 def quad(kind, l, w, pair, tail, drains):
-    """Two rows, A B over B A, with a tail-tied dummy at each end; each unit is two fingers on a shared drain."""
+    """Two rows, A B over B A, each unit two fingers on a shared drain, with a dummy at each end of a row."""
     (gate_a, gate_b), (drain_a, drain_b) = pair, drains
-    row = lambda first, second, d1, d2: Fingers(
-        kind, l, w, [tail, first, first, second, second, tail], [tail, tail, d1, tail, d2, tail, tail])
+
+    # The dummies sit on diffusions of their own, wholly on VSS. Tied to the tail, their gates put about
+    # 0.2 pF on it, which rectifies the inputs' common-mode ripple.
+    dummy = lambda spacing: Fingers(kind, l, w, ["VSS"], ["VSS", "VSS"], spacing)
+
+    def row(first, second, d1, d2):
+        core = Fingers(kind, l, w, [first, first, second, second], [tail, d1, tail, d2, tail], DUMMY_GAP)
+        return [dummy(DUMMY_GAP), core, dummy(2 * CLEAR)]
+
     return row(gate_a, gate_b, drain_a, drain_b), row(gate_b, gate_a, drain_b, drain_a)
 
 
@@ -132,7 +141,9 @@ def draw_fingers(canvas, f, x, anchor, sign, band, row, stubs):
     Y = lambda y: anchor + sign * y
     right = x + f.width
     canvas.box(DIFF, x, Y(-f.w), right, Y(0))
-    canvas.box(NSDM if f.kind[0] == "n" else PSDM, x - 0.125, Y(-f.w - 0.125), right + 0.125, Y(0.125))
+    # across a broken diffusion the implant runs on to the next array, which is closer than the implant spacing
+    reach = f.spacing if f.spacing < 2 * CLEAR else 0.125
+    canvas.box(NSDM if f.kind[0] == "n" else PSDM, x - 0.125, Y(-f.w - 0.125), right + reach, Y(0.125))
     if f.kind.endswith("lvt"):
         canvas.box(LVTN, x - 0.18, Y(-f.w - 0.18), right + 0.18, Y(0.18))
 
@@ -212,9 +223,9 @@ def draw_bar(canvas, x1, x2, y, polarity):
 # FLOORPLAN
 def band_input():
     lower, upper = quad("nfet_lvt", 8, 5, ("INP", "INN"), "tail1", ("n1", "m1"))
-    pair = Module("pair", a=[lower], b=[upper])
+    pair = Module("pair", a=lower, b=upper)
     lower, upper = quad("nfet_lvt", 0.5, 10, ("INP", "INN"), "tail3", ("fa", "fb"))
-    feedforward = Module("feedforward_pair", a=[lower], b=[upper])
+    feedforward = Module("feedforward_pair", a=lower, b=upper)
     tail3 = Module("tail3", a=[Fingers("nfet", 2, 7, ["IBIAS"] * 4, alternate("VSS", "tail3", 4))])
     bias = Module("bias", a=[
         Fingers("nfet", 2, 3.2, ["IBIAS"], ["tail1", "VSS"]),
@@ -245,23 +256,27 @@ def band_loads():
         Fingers("pfet", 2, 0.42, ["hold"], ["wakeb", "VDD"]),
         Fingers("pfet", 0.15, 0.42, ["wakeb"], ["VDD", "wake"]),
     ])
-    header = Module("header", b=[Fingers("pfet", 0.5, 12, ["PD"] * 20, alternate("VDD", "vddh", 20))])
+    header = Module("header", b=[
+        Fingers("pfet", 0.5, 12, ["PD"] * 20, alternate("VDD", "vddh", 20)),
+        Fingers("pfet", 1, 10, ["n1"] * 4, alternate("VDD", "n1", 4)),   # overload clamp
+    ])
     return [mirror, feedforward, replica, clamps, header]
 
 
-def band_sinks():
+def band_sinks(ratio):
     sink = Module("output_sink", a=[
         Fingers("nfet", 4, 14, ["IBIAS"] * 8, alternate("VSS", "OUT", 8)),
-        Fingers("nfet", 1, 10, ["fc"] * 4, alternate("VSS", "OUT", 4)),
+        Fingers("nfet", 1, 10, ["fc"] * ratio, alternate("VSS", "OUT", ratio)),
         Fingers("nfet", 1, 5, ["fc"] * 2, alternate("VSS", "fc", 2)),
     ])
     timer = Module("timer", a=[Fingers("nfet", 8, 15, ["hold"] * 4, ["VSS"] * 5)])
     return [sink, timer]
 
 
-def band_output():
+def band_output(ratio):
     driver = Module("driver", a=[Fingers("pfet_lvt", 2, 20, ["n1"] * 32, alternate("vddh", "OUT", 32))])
-    feedforward = Module("feedforward_driver", a=[Fingers("pfet_lvt", 0.75, 17, ["fa"] * 4, alternate("vddh", "OUT", 4))])
+    feedforward = Module("feedforward_driver", a=[
+        Fingers("pfet_lvt", 0.75, 17, ["fa"] * ratio, alternate("vddh", "OUT", ratio))])
     return [driver, feedforward]
 
 
@@ -329,7 +344,7 @@ def draw_band(canvas, index, modules, y0, stubs, tracks):
                 draw_fingers(canvas, f, position, anchor, sign, index, row, stubs)
                 xs.append(position + f.width)
                 ys += [anchor - sign * f.w, anchor + sign * (GATE_CUT + CUT + 0.1)]
-                position += f.width + 2 * CLEAR
+                position += f.width + f.spacing
         x1, y1, x2, y2 = min(xs) - CLEAR, min(ys) - CLEAR, max(xs) + CLEAR, max(ys) + CLEAR
         draw_ring(canvas, x1, y1, x2, y2, module.polarity, "VSS" if module.polarity == "n" else "VDD",
                   (index, "sda" if module.a else "sdb"), stubs)
@@ -409,11 +424,12 @@ def draw_cn1(canvas, x, y, riser_x, reach, bottom, top):
     canvas.box(MET4, tx - 0.4, ty - 0.3, tx + 0.4, y + PLATE_MARGIN + 1.5)
 
 
-def main(path):
-    canvas = Canvas("ncff_opamp")
+def main(path, ratio=4):
+    """ratio is B, the feedforward output mirror's count of units; A1 has 4 and A2 (ncff_opamp_b7) has 7."""
+    canvas = Canvas("ncff_opamp" if ratio == 4 else f"ncff_opamp_b{ratio}")
     stubs, tracks, reach = [], {}, {}
     y = 0.0
-    for index, modules in enumerate([band_input(), band_loads(), band_sinks(), band_output()]):
+    for index, modules in enumerate([band_input(), band_loads(), band_sinks(ratio), band_output(ratio)]):
         y = draw_band(canvas, index, modules, y, stubs, tracks) + BAND_GAP
 
     # The risers are placed over the bias side, clear of the input pairs, and under the third plate, where the
@@ -433,4 +449,4 @@ def main(path):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(sys.argv[1], *map(int, sys.argv[2:3]))

@@ -3,6 +3,8 @@ import math
 import sys
 import time
 
+import numpy as np
+
 from model import blocks, gain, macro, netlist, noise, offset, shift
 from model.rectification import agreement_db
 from model.spice import Context, ModelError
@@ -12,23 +14,28 @@ PEAK = 0.2
 SWEEP = "lin 1 13.56meg 13.56meg"
 
 
-def parameters(context):
-    """Everything the model takes from block simulations at this corner."""
+def parameters(context, sweep):
+    """Everything the model takes from block simulations of each op-amp cell at this corner."""
     text = context.netlist.read_text()
-    op = blocks.operating_point(context)
-    pairs = {name: (spec, blocks.pair_parameters(context, fingers, spec, op))
-             for name, (spec, fingers) in blocks.opamp_pairs(text).items()}
-    return text, op, pairs
+    opamps, frequency = {}, None
+    for name, cell in netlist.CELLS.items():
+        block = blocks.opamp(context, text, cell)
+        freqs, block.response = blocks.held_response(context, block.op, sweep, cell)
+        if frequency is not None and not np.allclose(freqs, frequency, rtol=1e-9):
+            raise ModelError(f"the held runs of {cell} are not at the other cell's frequencies")
+        frequency = freqs
+        opamps[name] = block
+    return text, frequency, opamps
 
 
 def run(context):
     started = time.monotonic()
-    text, op, pairs = parameters(context)
-    frequency, response = blocks.held_response(context, op, SWEEP)
+    text, frequency, opamps = parameters(context, SWEEP)
     probed_frequency, phasors = macro.probe(context, SWEEP, PEAK)
     if len(frequency) != 1 or len(probed_frequency) != 1 or not math.isclose(frequency[0], CARRIER_HZ, rel_tol=1e-6):
         raise ModelError(f"block and probe runs are not at {CARRIER_HZ:g} Hz alone")
-    terms = shift.opamp_terms(op, pairs, response, phasors)
+    terms = shift.opamp_terms(opamps, phasors)
+    pairs = opamps["a1"].pairs
     model = float(shift.macro(terms)[0])
     transistors = macro.transient_pair(context)
     source = netlist.provenance(text)
@@ -55,6 +62,7 @@ def run(context):
     figures.append(("gp_main_per_v", pairs["main"][1].gp))
     for opamp in ("a1", "a2"):
         figures.append((f"{opamp}_it_na", 1e9 * abs(terms[opamp].main.summed[0])))
+        figures.append((f"{opamp}_feedforward_weight", shift.feedforward_weight(opamps[opamp].op, opamps[opamp].pairs)))
 
     # GAIN ERROR, OFFSET AND NOISE, each against the macro where its module simulates it
     for module in (gain, offset, noise):

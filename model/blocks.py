@@ -1,6 +1,8 @@
 """Block simulations of the op-amp at the corner: its operating point, its input pairs, and how its tails answer."""
 from dataclasses import dataclass
 
+import re
+
 import numpy as np
 
 from model import acdata, netlist, pair
@@ -32,10 +34,19 @@ class OperatingPoint:
                 self.voltages[spec.drains[0]], self.voltages[spec.drains[1]]]
 
 
-def operating_point(context):
-    """The op-amp as a follower at REF on the bias cell, then with a difference current drawn from each pair."""
+def block_text(cell):
+    """The block deck with the op-amp cell named."""
     if not BLOCK.is_file():
         raise ModelError(f"{BLOCK} does not exist")
+    text, count = re.subn(r"^(Xop .*) ncff_opamp$", rf"\1 {cell}", BLOCK.read_text(), flags=re.MULTILINE)
+    if count != 1:
+        raise ModelError(f"{BLOCK} has no 'Xop ... ncff_opamp' line")
+    return text
+
+
+def operating_point(context, cell=netlist.OPAMP):
+    """The op-amp as a follower at REF on the bias cell, then with a difference current drawn from each pair."""
+    text = block_text(cell)
     nodes = HELD + TAILS
     control = ["op"]
     control += [f"let op_{node} = v({_block_node(node)})" for node in nodes]
@@ -44,8 +55,8 @@ def operating_point(context):
         control += [f"alter {plus} dc = {INJECTION / 2}", f"alter {minus} dc = {-INJECTION / 2}", "op",
                     f"let out_{name} = v(out)", f"print out_{name}",
                     f"alter {plus} dc = 0", f"alter {minus} dc = 0"]
-    log = context.run("opamp_block", context.deck("leeshift model: op-amp block at its operating point",
-                                                   BLOCK.read_text(), "\n".join(control)))
+    log = context.run(f"block_{cell}", context.deck(f"leeshift model: {cell} block at its operating point",
+                                                     text, "\n".join(control)))
     values = printed(log, [f"op_{node}" for node in nodes] + ["out_main", "out_ff"], "op-amp block")
     voltages = {node: values[f"op_{node}"] for node in nodes}
     main = (values["out_main"] - voltages["out"]) / INJECTION
@@ -55,17 +66,18 @@ def operating_point(context):
     return OperatingPoint(voltages, main, feedforward)
 
 
-def pair_parameters(context, fingers, spec, op):
+def pair_parameters(context, fingers, spec, op, cell=netlist.OPAMP):
     """gm, gp and the summed-current admittances of one pair, at the block's operating point."""
     body = pair.fixture(fingers, spec.tail, spec.drains, op.pair_voltages(spec))
-    log = context.run(f"pair_{spec.name}", context.deck(f"leeshift model: {spec.name} pair about its operating point",
-                                                         body, pair.fixture_control()))
+    log = context.run(f"pair_{spec.name}_{cell}",
+                      context.deck(f"leeshift model: {spec.name} pair of {cell} about its operating point",
+                                   body, pair.fixture_control()))
     return pair.analyse(pair.fixture_currents(printed(log, pair.fixture_names(), f"{spec.name} pair fixture")))
 
 
-def held_response(context, op, sweep):
+def held_response(context, op, sweep, cell=netlist.OPAMP):
     """Tail ripple per volt on each held node, the others held still: {node: {tail: phasors}}."""
-    body = ["Xop h_vdd 0 h_inp h_inn h_out h_ibias h_pd h_pdb ncff_opamp"]
+    body = [f"Xop h_vdd 0 h_inp h_inn h_out h_ibias h_pd h_pdb {cell}"]
     for node in HELD:
         where = f"h_{node}" if node in PORTS else f"xop.{node}"
         body.append(f"Vh_{node} {where} 0 DC {op.voltages[node]:.9f} AC 0")
@@ -73,18 +85,35 @@ def held_response(context, op, sweep):
     for node in HELD:
         control += [f"alter @vh_{other}[acmag] = {1 if other == node else 0}" for other in HELD]
         control.append(f"ac {sweep}")
-        control.append(acdata.write_control(f"held_{node}.dat", [(tail, f"v(xop.{tail})") for tail in TAILS]))
-    context.run("opamp_held", context.deck("leeshift model: op-amp block with its ports and drains held",
-                                           "\n".join(body), "\n".join(control)))
+        control.append(acdata.write_control(f"held_{cell}_{node}.dat",
+                                            [(tail, f"v(xop.{tail})") for tail in TAILS]))
+    context.run(f"held_{cell}", context.deck(f"leeshift model: {cell} block with its ports and drains held",
+                                             "\n".join(body), "\n".join(control)))
     response, frequency = {}, None
     for node in HELD:
-        freqs, phasors = acdata.read(context.folder / f"held_{node}.dat", TAILS)
+        freqs, phasors = acdata.read(context.folder / f"held_{cell}_{node}.dat", TAILS)
         if frequency is not None and not np.allclose(freqs, frequency, rtol=1e-9):
-            raise ModelError(f"held_{node}.dat: frequencies differ from the other runs")
+            raise ModelError(f"held_{cell}_{node}.dat: frequencies differ from the other runs")
         frequency = freqs
         response[node] = phasors
     return frequency, response
 
 
-def opamp_pairs(text):
-    return {spec.name: (spec, netlist.fingers(text, spec)) for spec in (netlist.MAIN, netlist.FEEDFORWARD)}
+def opamp_pairs(text, cell=netlist.OPAMP):
+    return {spec.name: (spec, netlist.fingers(text, spec, cell)) for spec in (netlist.MAIN, netlist.FEEDFORWARD)}
+
+
+@dataclass
+class Opamp:
+    """One op-amp cell's block parameters: operating point, pair parameters and tail answers."""
+    cell: str
+    op: OperatingPoint
+    pairs: dict             # {name: (spec, parameters)}
+    response: dict = None   # {node: {tail: phasors}}, from held_response
+
+
+def opamp(context, text, cell):
+    op = operating_point(context, cell)
+    pairs = {name: (spec, pair_parameters(context, fingers, spec, op, cell))
+             for name, (spec, fingers) in opamp_pairs(text, cell).items()}
+    return Opamp(cell, op, pairs)

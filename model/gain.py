@@ -8,8 +8,9 @@ from model.spice import ROOT, ModelError, printed
 OPAMPS = ROOT / "benches" / "model" / "opamps_held.sp"
 MACRO = ROOT / "benches" / "model" / "gain_macro.sp"
 
-UNITS = (9, 1, 1, 9)        # R1 to R4, in res_high_po units
-UNIT_COUNT = 20
+UNITS = (9, 1, 1, 9)        # R1 to R4, in unit resistances
+DEVICES = (9, 9, 9, 9)      # R1 to R4, in res_high_po devices: R1 and R4 nine in series, R2 and R3 three by three
+UNIT_COUNT = sum(DEVICES)
 REF_FEED = 100.0            # ohm, the bench's source resistance at REF
 VID = (0.01, -0.01, 0.025, -0.025, 0.05, -0.05)
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 from model.spice import ModelError
 
 OPAMP = "ncff_opamp"
+CELLS = {"a1": OPAMP, "a2": "ncff_opamp_b7"}    # A2 has the larger feedforward output ratio
 
 
 @dataclass(frozen=True)
@@ -51,10 +52,10 @@ def subcircuit(text, name=OPAMP):
     return lines
 
 
-def fingers(text, pair):
+def fingers(text, pair, cell=OPAMP):
     """Every transistor whose gate is INP or INN and one of whose channel ends is the pair's tail."""
     result = []
-    for line in subcircuit(text):
+    for line in subcircuit(text, cell):
         words = line.split()
         if words[0][0].upper() not in "XM" or len(words) < 6:
             continue

@@ -43,13 +43,13 @@ def opamp_sigma(pair_sigma, mirror_sigma, gm_pair, gm_mirror):
     return math.sqrt(2 * pair_sigma ** 2 + 2 * (gm_mirror / gm_pair * mirror_sigma) ** 2)
 
 
-def network_sigma(unit_sigma, cm, ref, units=gain.UNITS):
+def network_sigma(unit_sigma, cm, ref, units=gain.UNITS, devices=gain.DEVICES):
     """Input-referred offset spread from the resistor ratio, (1 - R2 R4 / (R1 R3)) (cm - REF) / gain.
 
-    Each of R1 to R4 is a string of units, so its relative spread is unit_sigma / sqrt(count).
+    Each of R1 to R4 is made of devices drawn independently, so its relative spread is unit_sigma / sqrt(devices).
     """
     n3, n4 = units[2:]
-    ratio_sigma = unit_sigma * math.sqrt(sum(1 / count for count in units))
+    ratio_sigma = unit_sigma * math.sqrt(sum(1 / count for count in devices))
     return abs(cm - ref) * ratio_sigma / (1 + n4 / n3)
 
 
@@ -91,15 +91,15 @@ def device(name, fingers):
     return Device(models.pop(), width, length, sides)
 
 
-def main_pair(text):
-    fingers = netlist.fingers(text, netlist.MAIN)
+def main_pair(text, cell=netlist.OPAMP):
+    fingers = netlist.fingers(text, netlist.MAIN, cell)
     return device("main pair", [(finger.name, 0 if finger.gate == "INP" else 1, finger.rest) for finger in fingers])
 
 
-def main_mirror(text):
+def main_mirror(text, cell=netlist.OPAMP):
     """The PMOS mirror under the main pair: gate m1, one channel end on VDD, the other on m1 or n1."""
     fingers = []
-    for line in netlist.subcircuit(text):
+    for line in netlist.subcircuit(text, cell):
         words = line.split()
         if words[0][0].upper() not in "XM" or len(words) < 6 or words[2] != "m1":
             continue
@@ -117,7 +117,19 @@ def probe(opamp, instance, model, quantity):
     return f"@m.x{opamp}.{instance.lower()}.m{model}[{quantity}]"
 
 
-def operating_point(context, pair, mirror, unit_ohm):
+def matched_devices(text):
+    """Each op-amp cell's main pair and mirror, which must be the same devices in both cells."""
+    devices = {opamp: (main_pair(text, netlist.CELLS[opamp]), main_mirror(text, netlist.CELLS[opamp]))
+               for opamp in OPAMPS}
+    for index, kind in enumerate(("pair", "mirror")):
+        sizes = {(devices[opamp][index].model, devices[opamp][index].width, devices[opamp][index].length,
+                  len(devices[opamp][index].sides[0])) for opamp in OPAMPS}
+        if len(sizes) != 1:
+            raise ModelError(f"the main {kind} differs between the op-amp cells: {sorted(sizes)}")
+    return devices
+
+
+def operating_point(context, devices, unit_ohm):
     """Errors, tail voltages and the matched devices' gm and current in both held op-amps at vid = 0."""
     v1, out = gain.levels([0.0], context.vdd / 2, context.vref, unit_ohm)
     lines = [f"alter va1_level dc = {v1[0]:.12g}", f"alter va2_level dc = {out[0]:.12g}", "op",
@@ -126,7 +138,7 @@ def operating_point(context, pair, mirror, unit_ohm):
     for opamp in OPAMPS:
         lines.append(f"let {opamp}_tail = v(x{opamp}.{netlist.MAIN.tail})")
         names.append(f"{opamp}_tail")
-        for kind, matched in (("pair", pair), ("mirror", mirror)):
+        for kind, matched in zip(("pair", "mirror"), devices[opamp]):
             for instance in matched.sides[0] + matched.sides[1]:
                 for quantity in ("gm", "id"):
                     name = f"{quantity}_{opamp}_{instance.lower()}"
@@ -182,15 +194,17 @@ def mismatch_copies(context, pair, mirror, tail, pair_current, mirror_current, u
 
 def figures(context):
     text = context.netlist.read_text()
-    pair, mirror = main_pair(text), main_mirror(text)
+    devices = matched_devices(text)
+    pair, mirror = devices["a1"]
     unit_geometry = gain.unit_geometry(text)
     unit_ohm = gain.unit_resistance(context)
-    values = operating_point(context, pair, mirror, unit_ohm)
+    values = operating_point(context, devices, unit_ohm)
 
-    gm_pair = {opamp: np.mean(side_sums(values, opamp, pair, "gm")) for opamp in OPAMPS}
-    gm_mirror = {opamp: np.mean(side_sums(values, opamp, mirror, "gm")) for opamp in OPAMPS}
-    pair_current = np.mean([side_sums(values, opamp, pair, "id") for opamp in OPAMPS]) / len(pair.sides[0])
-    mirror_current = np.mean([side_sums(values, opamp, mirror, "id") for opamp in OPAMPS]) / len(mirror.sides[0])
+    gm_pair = {opamp: np.mean(side_sums(values, opamp, devices[opamp][0], "gm")) for opamp in OPAMPS}
+    gm_mirror = {opamp: np.mean(side_sums(values, opamp, devices[opamp][1], "gm")) for opamp in OPAMPS}
+    pair_current = np.mean([side_sums(values, opamp, devices[opamp][0], "id") for opamp in OPAMPS]) / len(pair.sides[0])
+    mirror_current = np.mean([side_sums(values, opamp, devices[opamp][1], "id")
+                              for opamp in OPAMPS]) / len(mirror.sides[0])
     tail = np.mean([values[f"{opamp}_tail"] for opamp in OPAMPS])
 
     copies = mismatch_copies(mismatch_context(context), pair, mirror, tail, pair_current, mirror_current,

@@ -66,15 +66,16 @@ def feedforward_weight(op, pairs):
     return feedforward.gm * op.feedforward_weight / (main.gm * op.main_weight)
 
 
-def opamp_terms(op, pairs, response, phasors):
-    """pairs: {name: (spec, parameters)}; phasors: {opamp: {node: array}}."""
-    weight = feedforward_weight(op, pairs)
+def opamp_terms(opamps, phasors):
+    """opamps: {opamp: blocks.Opamp with its response}; phasors: {opamp: {node: array}}."""
     result = {}
-    for opamp, local in phasors.items():
-        main_spec, main = pairs["main"]
-        ff_spec, feedforward = pairs["feedforward"]
-        result[opamp] = OpampTerm(pair_term(main, main_spec, response, local),
-                                  pair_term(feedforward, ff_spec, response, local, weight))
+    for name, local in phasors.items():
+        block = opamps[name]
+        weight = feedforward_weight(block.op, block.pairs)
+        main_spec, main = block.pairs["main"]
+        ff_spec, feedforward = block.pairs["feedforward"]
+        result[name] = OpampTerm(pair_term(main, main_spec, block.response, local),
+                                 pair_term(feedforward, ff_spec, block.response, local, weight))
     return result
 
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from model import blocks, macro, shift
+from model import macro, shift
 from model.bench import CARRIER_HZ, PEAK, parameters
 from model.spice import Context, ModelError
 from measure.waveform import parse_number
@@ -25,12 +25,11 @@ AMPLITUDE_POINTS = [("13.56meg", "1.5n", peak) for peak in (0.1, 0.4, 1.0)]
 
 def curve(context, sweep):
     """Model terms at 200 mV peak on the pin over the sweep: frequency, a1, a2, macro, OUT and pin ripple."""
-    _, op, pairs = parameters(context)
-    frequency, response = blocks.held_response(context, op, sweep)
+    _, frequency, opamps = parameters(context, sweep)
     probed, phasors = macro.probe(context, sweep, PEAK)
     if len(frequency) != len(probed) or not np.allclose(frequency, probed, rtol=1e-9):
         raise ModelError("the block and probe runs are not at the same frequencies")
-    terms = shift.opamp_terms(op, pairs, response, phasors)
+    terms = shift.opamp_terms(opamps, phasors)
     return (frequency, terms["a1"].shift, terms["a2"].shift, shift.macro(terms),
             np.abs(phasors["a2"]["out"]), np.abs(phasors["a1"]["vdd"]))
 

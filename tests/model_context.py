@@ -13,8 +13,8 @@ HEADER = """* tt
 
 
 def cells_text():
-    return "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in ("ncff_opamp", "bias", "rnet",
-                                                                                "out_hold"))
+    cells = ("ncff_opamp", "ncff_opamp_b7", "bias", "rnet", "out_hold")
+    return "\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in cells)
 
 
 @dataclass

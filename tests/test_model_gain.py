@@ -115,16 +115,19 @@ def test_least_and_greatest_refuses_nothing_or_nan():
 
 
 def test_unit_geometry_of_the_array():
-    assert gain.unit_geometry((gain.ROOT / "cells" / "rnet.spice").read_text()) == (2.85, 86.5)
+    assert gain.unit_geometry((gain.ROOT / "cells" / "rnet.spice").read_text()) == (2.85, 174.35)
 
 
 def test_unit_geometry_refuses_unlike_units():
     text = (gain.ROOT / "cells" / "rnet.spice").read_text()
+    unit = "XR21A FB1  r2_1 VSS sky130_fd_pr__res_high_po w=2.85 l=174.35"
+    assert unit in text
     with pytest.raises(ModelError, match="2 sizes"):
-        gain.unit_geometry(text.replace("XR2 FB1 V1  VSS sky130_fd_pr__res_high_po w=2.85 l=86.5",
-                                        "XR2 FB1 V1  VSS sky130_fd_pr__res_high_po w=2.85 l=80"))
-    with pytest.raises(ModelError, match="19 res_high_po"):
-        gain.unit_geometry(text.replace("XR3 V1  FB2 VSS sky130_fd_pr__res_high_po w=2.85 l=86.5", "R3 V1 FB2 10k"))
+        gain.unit_geometry(text.replace(unit, unit.replace("l=174.35", "l=80")))
+    last = "XR33C r3_2 FB2  VSS sky130_fd_pr__res_high_po w=2.85 l=174.35"
+    assert last in text
+    with pytest.raises(ModelError, match="35 res_high_po"):
+        gain.unit_geometry(text.replace(last, "R33C r3_2 FB2 20k"))
 
 
 # FIGURES FROM PREPARED SIMULATION OUTPUT

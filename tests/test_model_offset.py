@@ -29,11 +29,14 @@ def test_opamp_sigma_weights_the_mirror_by_gm_mirror_over_gm_pair():
 
 
 def test_network_sigma_known_answer():
-    # unit spread 0.1 %, strings of 9, 1, 1, 9: ratio spread 0.1 % * sqrt(20/9), times 90 mV over a gain of 10
-    expected = 1e-3 * math.sqrt(20 / 9) * 0.09 / 10
+    # unit spread 0.1 %, nine devices in each resistor: ratio spread 0.1 % * sqrt(4/9), times 90 mV over a gain of 10
+    expected = 1e-3 * math.sqrt(4 / 9) * 0.09 / 10
     assert offset.network_sigma(1e-3, 0.81, REF) == pytest.approx(expected, rel=1e-12)
     assert offset.network_sigma(1e-3, 0.99, REF) == pytest.approx(expected, rel=1e-12)
     assert offset.network_sigma(1e-3, REF, REF) == 0
+    # one-unit R2 and R3 spread more
+    single = 1e-3 * math.sqrt(20 / 9) * 0.09 / 10
+    assert offset.network_sigma(1e-3, 0.81, REF, devices=(9, 1, 1, 9)) == pytest.approx(single, rel=1e-12)
 
 
 @pytest.mark.parametrize("a1, a2", [(0.6e-3, 0.8e-3), (0.8e-3, 0.6e-3)])
@@ -199,3 +202,19 @@ def test_garbled_gm_fails(tmp_path):
 def test_dead_mirror_fails(tmp_path):
     with pytest.raises(ModelError, match="has no gm"):
         offset.figures(fake_context(tmp_path, logs(offset_opamps=operating_point_log(gm_mirror=0.0))))
+
+
+def test_cells_with_different_pairs_fail():
+    text = cells_text()
+    start = text.index(".subckt ncff_opamp_b7")
+    changed = text[:start] + text[start:].replace("tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=8",
+                                                  "tail1 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=8", 2)
+    assert changed != text
+    with pytest.raises(ModelError, match="differs between the op-amp cells"):
+        offset.matched_devices(changed)
+
+
+def test_each_cell_gives_its_own_devices():
+    devices = offset.matched_devices(cells_text())
+    assert set(devices) == {"a1", "a2"}
+    assert devices["a1"][0].width == devices["a2"][0].width

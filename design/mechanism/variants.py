@@ -4,7 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
-CELLS = ["ncff_opamp", "bias", "rnet", "out_hold", "leeshift"]
+OPAMPS = ["ncff_opamp", "ncff_opamp_b7"]     # A1 and A2, changed alike
+CELLS = OPAMPS + ["bias", "rnet", "out_hold", "leeshift"]
 QUIET = "vddq"              # quiet supply inside the op-amp
 QUIET_HEADER = "vddhq"      # the driver's own header output on the quiet supply
 EXTRA_OUT_PF = 9.7
@@ -92,7 +93,11 @@ def baseline(cells, currents):
 
 
 def quiet_driver(cells, currents):
-    opamp = cells["ncff_opamp"]
+    for name in OPAMPS:
+        quiet_opamp(cells[name])
+
+
+def quiet_opamp(opamp):
     for mirror in ("XM3", "XM4"):
         opamp.rewire(mirror, {3: ("VDD", QUIET), 4: ("VDD", QUIET)})
     for plate in opamp.instances_between("n1", "VDD", "cap_mim"):
@@ -110,18 +115,19 @@ def quiet_driver(cells, currents):
 
 
 def ideal_tail(cells, currents):
-    opamp = cells["ncff_opamp"]
-    words = opamp.words("XM5")
-    if words[1:4] != ["tail1", "IBIAS", "VSS"]:
-        raise VariantError(f"XM5 in {opamp.path} is wired {' '.join(words[1:4])}, not tail1 IBIAS VSS")
-    opamp.put("XM5", ["Itail", "tail1", "VSS", "DC", "{tail_current}"])
-    opamp.add_subckt_parameter("tail_current=0")
+    for name in OPAMPS:
+        opamp = cells[name]
+        words = opamp.words("XM5")
+        if words[1:4] != ["tail1", "IBIAS", "VSS"]:
+            raise VariantError(f"XM5 in {opamp.path} is wired {' '.join(words[1:4])}, not tail1 IBIAS VSS")
+        opamp.put("XM5", ["Itail", "tail1", "VSS", "DC", "{tail_current}"])
+        opamp.add_subckt_parameter("tail_current=0")
 
     top = cells["leeshift"]
     for instance, current in zip(("Xa1", "Xa2"), currents):
         words = top.words(instance)
-        if words[-1] != "ncff_opamp":
-            raise VariantError(f"{instance} in {top.path} is not an ncff_opamp")
+        if words[-1] not in OPAMPS:
+            raise VariantError(f"{instance} in {top.path} is not one of " + ", ".join(OPAMPS))
         top.put(instance, words + [f"tail_current={current}"])
 
 

@@ -1,21 +1,6 @@
-leeshift emi with the bridge on the disturbed supply: 200 mV peak at 13.56 MHz on the VDD pin, vid = 0
-.include cells/leeshift.spice
+leeshift emi_bridge: 200 mV peak at 13.56 MHz on the VDD pin, with the bridge fed from that pin, vid = 0
+.include benches/macro_fixture.inc
 Xdut vdd_pin 0 inp inn ref out pd leeshift
-
-* The bench conditions of the standard fixture, except the bridge, which here is
-* four 5 kOhm arms fed from the pin side of the ammeter, so the pin current stays the macro's own.
-Vamm vdd_feed vdd_pin 0
-Vref ref_src 0 {vref}
-Rref ref_src ref 100
-Rpd pd_src pd 1k
-Rload out 0 10meg
-Cload out 0 10p
-
-* BRIDGE
-Rinp_top vdd_feed inp 5k
-Rinp_bottom inp 0 5k
-Rinn_top vdd_feed inn 5k
-Rinn_bottom inn 0 5k
 
 * BIAS TEE: 10 uH with Q = 30 at 13.56 MHz, DC block 6.8 nF, RF source 50 Ohm
 Vsup vdd_src 0 {vdd}
@@ -24,6 +9,12 @@ Rbt vdd_src vdd_feed 25.6k
 Vrf rf_src 0 DC 0 AC 1 SIN(0 0 13.56meg 20u)
 Rrf rf_src rf_node 50
 Cblk rf_node vdd_pin 6.8n
+
+* BRIDGE of four 5 kOhm arms on the pin side of the ammeter, as its Thevenin equivalent: half the pin
+* voltage behind the fixture's 2.5 kOhm at each input, and the arms' 5 kOhm from the pin to VSS
+Einp inp_src 0 vdd_feed 0 0.5
+Einn inn_src 0 vdd_feed 0 0.5
+Rarms vdd_feed 0 5k
 Vpd pd_src 0 0
 
 * Peak at the pin, largest time step and tolerance, changed only for the measurability runs

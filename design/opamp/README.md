@@ -15,11 +15,43 @@ The op-amp is a two-stage main path in parallel with a current-mirror feedforwar
 | Feedforward pair | XM11, XM12 nfet_01v8_lvt | 40/0.5 | 9.6 uA each |
 | Feedforward tail | XM13 nfet_01v8 | 28/2 | 19 uA |
 | Feedforward mirrors | XM14 to XM16 pfet_01v8_lvt, XM17 nfet_01v8 | 17/0.75, 10/1 | 9.6 to 11.5 uA |
-| Feedforward outputs | XM18 pfet_01v8_lvt, XM19 nfet_01v8 | 68/0.75, 40/1 | 40 uA, 47 uA |
+| Feedforward outputs | XM18 pfet_01v8_lvt, XM19 nfet_01v8 | 68/0.75, 40/1 (A2: 119/0.75, 70/1) | 40 uA, 47 uA (A1) |
 | Output header | XMH pfet_01v8, gate PD | 240/0.5 | carries XM6 and XM18 |
+| Overload clamp | XMC pfet_01v8, diode from VDD to n1 | 144/0.5 | a few nA |
 | Cn1 | three cap_mim_m3_1 | 28.6 x 28.6 each | |
 
 The NMOS current sources use nfet_01v8 for low leakage. The feedforward NMOS mirror runs about 20 % high because XM16 sees a larger vds than its diode, so the driver carries the difference. With the operating-point gm values and Cn1 taken as the 4.9 pF of MIM plus the driver's 3.5 pF of gate capacitance, the feedforward zero gm1 gm2 / (Gm3 Cn1) lies at 340 kHz at tt, 446 kHz at ss and 293 kHz at ff, about a third of A2's crossover.
+
+## A2's cell
+
+A2 is ncff_opamp_b7, the same circuit with B = 7, so XM18 and XM19 have seven units in place of four. layout/ncff_opamp.py draws both cells, with B as its second argument, and `make layout` builds both GDS files. A1 and A2 must stay alike apart from B, because the macro's shift with the bridge on the disturbed supply is the difference of their own shifts.
+
+## Overload clamp
+
+With INP held at VDD (an open bridge arm), A2's first stage pulls n1 down to about 0.44 V at tt. After release the pair sees only a tenth of OUT's excess at FB2, so it works at a small fraction of its tail current, and n1 climbs back at about 0.05 V/us. OUT then stays high for 14 to 24 us.
+
+XMC is a standard-threshold PMOS diode from VDD to n1 in both cells. Its threshold is 0.3 to 0.4 V above the lvt driver's, so it carries the whole tail current only 0.2 to 0.3 V beyond n1's operating level and leaves the first stage that much less to recover. The clamp is referenced to VDD, as n1 is, so it follows the supply ripple. A short channel gives it a low threshold and 144 um of width lets it hold n1 at ss. The width is a trade. The diode carries 1.3 to 1.7 nA at vid = 0 and up to 5.3 nA in A2 at ss with OUT at 1.4 V, where n1 sits lowest. That costs 0.28 % of closed-loop gain at ss, and at 72 um the recovery at ss rose to 9.2 us (schematic runs).
+
+| Corner | Recovery without clamp | With clamp | n1 of A2 in overload, without / with |
+|---|---|---|---|
+| tt | 17.7 us | 6.0 us | 0.44 / 0.99 V |
+| ss | 23.7 us | 7.9 us | 0.30 / 0.65 V |
+| ff | 14.2 us | 5.1 us | 0.57 / 1.29 V |
+
+These figures come from extracted op-amps in the macro, with INP at VDD for 20 us and then back to vid = +50 mV, timed until OUT stays within 5 mV of its final value. The clamp moves the offset without mismatch by -0.02 mV at tt and -0.01 mV at ff and 85 C (schematic).
+
+## Pair dummies
+
+Each row of both input pairs has a dummy at each end on a diffusion of its own, with gate, source and drain on VSS. The first cut tied them to the tail, and their gates added about 0.25 pF to tail1 at 13.56 MHz (small-signal admittance, tt). That capacitance turns the inputs' common-mode ripple into a DC shift. LVS drops both kinds as shorted devices, so only a simulation can tell them apart, and the planted fault dummy_gates_on_tail keeps that difference visible to the bridge rows.
+
+| Node | Wiring capacitance, dummies on tail1 / tail3 | Dummies on VSS |
+|---|---|---|
+| tail1 | 75.2 fF and four dummy gates (160 um2) | 49.4 fF |
+| tail3 | 53.8 fF and four dummy gates (20 um2) | 39.8 fF |
+| tail1, total at 13.56 MHz, tt | 980 fF | 726 fF |
+| tail3, total at 13.56 MHz, tt | 760 fF | 652 fF |
+
+The wiring figures sum every capacitor on the node in the netlist that Magic extracts from ncff_opamp. The totals are the imaginary part of the node admittance over 2 pi f, in A1's loop with the extracted op-amp, and include the pair's own gate-source capacitance.
 
 ## Power-down and wake-up
 
