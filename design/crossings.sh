@@ -2,10 +2,10 @@
 set -euo pipefail
 
 config=design/crossings.toml
-benches=(emi startup wake function loop supply)   # longest first
+benches=(emi emi_bridge emirr startup wake overload function dcgain loop supply)   # longest first
 corners=(ss_hot ff_lowv ff_cold ss_rclow ff_rchigh)
 logs=build/crossings
-jobs_at_once=3
+jobs_at_once=4
 
 cd "$(dirname "$0")/.."
 NAME=crossings
@@ -19,7 +19,7 @@ start=$SECONDS
 
 # RUNS
 # Each bench has one run folder that signoff empties on every call, so the corners
-# of a bench run one after the other, and at most three benches run at once.
+# of a bench run one after the other, and at most four benches run at once.
 run_bench() {
     local bench=$1 corner
     for corner in "${corners[@]}"; do

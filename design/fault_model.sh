@@ -11,7 +11,7 @@ cd "$(dirname "$0")/.."
 root=$PWD
 NAME=fault-model
 source design/sim_runs.sh
-require signoff/leeshift.toml "$patch_file" build/gds/ncff_opamp.gds
+require signoff/leeshift.toml "$patch_file" build/gds/ncff_opamp.gds build/gds/ncff_opamp_b7.gds
 command -v patch >/dev/null || { echo "$NAME: patch is not on PATH" >&2; exit 1; }
 rm -rf "$logs"
 mkdir -p "$copy"
@@ -20,7 +20,7 @@ start=$SECONDS
 # PATCHED COPY of the working tree, with the drawn op-amp
 git ls-files -z | xargs -0 -I{} cp --parents {} "$copy"/
 mkdir -p "$copy/build/gds"
-cp build/gds/ncff_opamp.gds "$copy/build/gds/"
+cp build/gds/ncff_opamp.gds build/gds/ncff_opamp_b7.gds "$copy/build/gds/"
 (cd "$copy" && patch -s -p1 <"$root/$patch_file")
 
 # RUNS, the project and its copy side by side

@@ -289,7 +289,7 @@ def main():
     tables = read_manifest(args.manifest)
     notes = Notes()
     out = [f"# {args.title}", "",
-           f"Made by `{args.command}` on {tree_state()}. The op-amps are the extracted layout of build/gds/ncff_opamp.gds; the bias, rnet and out_hold are schematic."]
+           f"Made by `{args.command}` on {tree_state()}. The op-amps are the extracted layouts of build/gds/ncff_opamp.gds (A1) and build/gds/ncff_opamp_b7.gds (A2); the bias, rnet and out_hold are schematic."]
     if args.seconds is not None:
         out[-1] += f" Wall time {args.seconds:.0f} s."
     bad = 0
