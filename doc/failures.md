@@ -32,17 +32,17 @@ Each failure met while building the macro, with its cause and fix. The figures a
 - Cause: the intrinsic gain of the nfet_01v8_lvt pair tops out near 220, and the second stage is a single common-source device.
 - Status: the gain rows still hold (least chord gain 9.938 at ff, sign-off run), so this is a missed design target, not a missed limit. A cascoded first stage or more second-stage current is the next step if mismatch or layout eats the margin.
 
-## Open: bandwidth stretch row
+## Bandwidth stretch row, first missed
 
-- Seen: the closed-loop bandwidth is 0.73 MHz at tt, 0.70 MHz at ss and 0.83 MHz at ff against the stretch row's 1 MHz (ac bench).
-- Cause: not analysed yet. A2's loop crosses over near 1.3 MHz, so the loss is below the crossover, most likely the feedforward pole-zero doublet near 0.3 to 0.45 MHz.
-- Status: stretch row, printed and gating nothing.
+- Seen: the closed-loop bandwidth was 0.73 MHz at tt, 0.70 MHz at ss and 0.83 MHz at ff against the stretch row's 1 MHz (ac bench, schematic), 0.62 MHz at ss with the op-amps extracted.
+- Cause: A1 drives R3 into the virtual ground at FB2 in parallel with C1, so its loop gain is only about 8 from 0.3 to 1 MHz and V1 droops; A2 alone crosses over near 1.1 MHz.
+- Fix: 20 kOhm resistor units (the array's impedance falls to a fifth), a 1.0 pF lead capacitor sized against the nine-unit R2 (section Lead capacitor against the nine-unit R2) and a feedforward output ratio B = 7 in A2 only, which became its own cell, ncff_opamp_b7. The row is now met at every corner with the op-amps extracted; the datasheet gives the figures and their run.
 
 ## Open: CMRR stretch row
 
-- Seen: 61 to 78 dB over 50 mismatch samples at tt (cmrr bench).
-- Cause: the resistor ratio match. 80 dB needs about 0.1 % at 3 sigma, near 7000 um2 a unit, and the architecture does not chase it.
-- Status: stretch row, printed and gating nothing.
+- Seen: 61 to 78 dB over 50 mismatch samples at tt on the first cut (cmrr bench), 64.8 dB worst of 50 with nine 20 kOhm units a resistor (`signoff sim signoff/leeshift.toml cmrr --corner tt`, op-amps extracted).
+- Cause: the resistor ratio match, the op-amps' finite first-stage gain and the REF source against R1, in that order on the first cut. Three attempts on the schematic (Verification notes, section CMRR attempts) reached 69.6 dB and leave 118 ppm of systematic error, which alone caps the row near 78.5 dB.
+- Status: stretch row, printed as missed and gating nothing. 80 dB needs a trim.
 
 ## Power-down current read negative
 
@@ -87,3 +87,57 @@ The lead capacitor also changes A1's share of the supply rectification. At tt, A
 - Seen: the first cut of the model bench agreed at tt (-0.55 dB) but read +1.37 dB at ss and -0.91 dB at ff, and the tail phasor that the held op-amp block predicted missed the one probed in the macro by 2.7 % at ss and 1.2 % at ff (`signoff sim` on a scratch copy of the model bench, op-amps extracted).
 - Cause: the op-amp block ran as a follower at REF (0.9 V), while the macro's inputs sit at VDD/2, which is 0.81 V at ss and 0.99 V at ff. The pair's gm, gp and output conductance were taken at the wrong operating point.
 - Fix: the block follows the bridge's common mode, VDD/2, and its 100 kOhm return sits as far from VDD/2 as REF, so the output carries A2's load current. The tail phasors now agree within 0.02 % and the agreement is -0.55, +1.04 and -0.44 dB at tt, ss and ff.
+
+## Lead capacitor against the nine-unit R2
+
+- Seen: with R2 built from nine 20 kOhm units (three in parallel by three in series), the units' own capacitance sits on R2's inner nodes and lags A1's feedback factor near its crossover at ff. Without a lead capacitor A1 had 41.7 degrees at ff and -40 C (loop bench, schematic, before the overload clamp).
+- Cause: each 20 kOhm unit carries 62 to 91 fF of the kit's parasitics, so R2's inner nodes carry about 0.2 pF each.
+- Fix: the lead capacitor across R2, sized on the schematic at ff -40 C / tt / ss / ff: none 41.7 / 45.3 / 48.5 / 42.5 degrees; 0.75 pF 64.7 / 66.9 / 68.8 / 64.3; 1.0 pF 69.4 / 71.4 / 73.2 / 68.9; 1.25 pF 73.0 / 74.9 / 76.7 / 72.4. It is 1.0 pF, one 22.21 um plate. With the overload clamp, ff and -40 C gives 69.4 degrees for A1 and 76.3 for A2 on the schematic.
+
+## Pair dummies on the tail
+
+- Seen: with the bridge fed from the disturbed VDD pin, each drawn op-amp shifted by about 9.4 mV at tt, against 1.1 to 2.1 mV on the schematic.
+- Cause: the first layout tied every pair dummy's gate, source and drain to the tail. LVS drops such devices, so the drawn op-amp matched its schematic while 160 um2 of dummy gate sat on tail1 (75.2 fF of wiring and the four gates, 980 fF in all at 13.56 MHz at tt).
+- Fix: each dummy sits on its own diffusion, 0.3 um from the pair's, with gate, source and drain on VSS. tail1 carries 49.4 fF of wiring and 726 fF in all at 13.56 MHz. A planted fault (dummy_gates_on_tail) puts the gates back on the tail, and the rows on each op-amp's own bridge shift must catch it.
+
+## Implant gap after the broken diffusion
+
+- Seen: the first layout with the dummies on their own diffusion failed the kit's DRC on nsdm.1 in the 0.3 um gap between pair and dummy.
+- Cause: the n+ implant was drawn per diffusion, so across the gap two implant shapes stood closer than the implant rules allow.
+- Fix: one implant runs across the gap over the pair and its dummies. `signoff run signoff/ncff_opamp.toml` passes drc on both cells.
+
+## Overload clamp that leaks
+
+- Seen: the first overload clamp, a 144/0.5 standard-threshold PMOS diode from VDD to n1, brought the overload recovery at ss from 23.7 to 7.9 us, but took the chord gain at ss and 85 C to 9.73 on the schematic and 9.68 extracted (gain_low needs at least 9.85), A2's loop gain at ss and 85 C from 51.5 to 33 dB, and model_agreement at ss to 6.55 dB.
+- Cause: with OUT high on a low supply n1 sits lowest, about 0.3 V nearer the clamp's threshold, and a short, wide diode leaks into n1 there.
+- Fix: a 40/1 diode (design notes of the op-amp, section Overload clamp). The gain at ss and 85 C is 9.95 on the schematic.
+
+## Overload recovery at ss
+
+- Seen: with the 40/1 clamp the overload bench gives 12.6 us at ss and 15.2 us at ff, 1.62 V (sign-off run and `make crossings`, op-amps extracted), against an aim of 10 us.
+- Cause: clamps large enough for 10 us at ss (72/0.5 or more) leak enough to take the gain row's margin at ss and 85 C (section Overload clamp that leaks). An lvt diode gave 12 to 19 us.
+- Status: the overload row (at most 20 us) is met at every corner and crossing; the 10 us aim is missed. A recovery aid that acts only while an input is at a rail would reach it without the leakage.
+
+## Planted fault that no longer applied
+
+- Seen: tests/faults/lead_cap_across_r3.patch was refused by patch after rnet was rebuilt from nine units a resistor.
+- Cause: the patch's context lines were those of the old rnet.
+- Fix: the patch was written again against the new rnet. The loop rows still catch it (A1 at 42.0, 45.7 and 38.4 degrees at tt, ss and ff), and `make fault-model` shows that it still turns the model's figure over (8.9 to -18.2 uV at tt, op-amps extracted).
+
+## Common-mode sweep that ngspice would not read
+
+- Seen: the first cm_range deck failed in ngspice on a file name built as `$sign.dat`, and the waveform reader refused its DC sweep.
+- Cause: ngspice parses `$sign.dat` as a variable named sign.dat, and the down-sweep gives a falling scale, which the reader refuses as garbled.
+- Fix: the deck writes `{$sign}.dat`, and the down-sweep is saved against the common-mode source's value with setscale so that the scale rises.
+
+## Mismatch samples at a corner that did not ask for them
+
+- Seen: a one-corner `signoff sim` of emi_bridge also ran the 20 mismatch samples of the emi_bridge_mismatch row, at the corner asked for rather than at ss.
+- Cause: the command runs a row's samples at whatever corner it is given.
+- Fix: one-corner runs while working pass `--samples 0`. `signoff run` runs the samples at ss, as the row sets.
+
+## Design configurations without A2's cell
+
+- Seen: `make crossings` failed at once after A2 became its own cell.
+- Cause: design/crossings.toml and the other design configurations listed only ncff_opamp, so the macro's netlist had no ncff_opamp_b7.
+- Fix: every configuration lists both cells with their layouts, and the model bench refuses a mix of extracted and schematic op-amp cells.

@@ -17,7 +17,7 @@ The op-amp is a two-stage main path in parallel with a current-mirror feedforwar
 | Feedforward mirrors | XM14 to XM16 pfet_01v8_lvt, XM17 nfet_01v8 | 17/0.75, 10/1 | 9.6 to 11.5 uA |
 | Feedforward outputs | XM18 pfet_01v8_lvt, XM19 nfet_01v8 | 68/0.75, 40/1 (A2: 119/0.75, 70/1) | 40 uA, 47 uA (A1) |
 | Output header | XMH pfet_01v8, gate PD | 240/0.5 | carries XM6 and XM18 |
-| Overload clamp | XMC pfet_01v8, diode from VDD to n1 | 144/0.5 | a few nA |
+| Overload clamp | XMC pfet_01v8, diode from VDD to n1 | 40/1 | under 1 nA at vid = 0 |
 | Cn1 | three cap_mim_m3_1 | 28.6 x 28.6 each | |
 
 The NMOS current sources use nfet_01v8 for low leakage. The feedforward NMOS mirror runs about 20 % high because XM16 sees a larger vds than its diode, so the driver carries the difference. With the operating-point gm values and Cn1 taken as the 4.9 pF of MIM plus the driver's 3.5 pF of gate capacitance, the feedforward zero gm1 gm2 / (Gm3 Cn1) lies at 340 kHz at tt, 446 kHz at ss and 293 kHz at ff, about a third of A2's crossover.
@@ -30,15 +30,18 @@ A2 is ncff_opamp_b7, the same circuit with B = 7, so XM18 and XM19 have seven un
 
 With INP held at VDD (an open bridge arm), A2's first stage pulls n1 down to about 0.44 V at tt. After release the pair sees only a tenth of OUT's excess at FB2, so it works at a small fraction of its tail current, and n1 climbs back at about 0.05 V/us. OUT then stays high for 14 to 24 us.
 
-XMC is a standard-threshold PMOS diode from VDD to n1 in both cells. Its threshold is 0.3 to 0.4 V above the lvt driver's, so it carries the whole tail current only 0.2 to 0.3 V beyond n1's operating level and leaves the first stage that much less to recover. The clamp is referenced to VDD, as n1 is, so it follows the supply ripple. A short channel gives it a low threshold and 144 um of width lets it hold n1 at ss. The width is a trade. The diode carries 1.3 to 1.7 nA at vid = 0 and up to 5.3 nA in A2 at ss with OUT at 1.4 V, where n1 sits lowest. That costs 0.28 % of closed-loop gain at ss, and at 72 um the recovery at ss rose to 9.2 us (schematic runs).
+XMC is a standard-threshold PMOS diode from VDD to n1 in both cells. Its threshold is 0.3 to 0.4 V above the lvt driver's, so it carries the tail current only a few tenths of a volt beyond n1's operating level and leaves the first stage that much less to recover. The clamp is referenced to VDD, as n1 is, so it follows the supply ripple. Its size is a trade between recovery and leakage: the diode leaks into n1 when OUT is high on a low supply, where n1 sits lowest, and that leakage costs A2 first-stage gain. 144/0.5 (the first cut) took the chord gain at ss and 85 C to 9.73, 40/1 leaves 9.95 (dcgain, schematic).
 
-| Corner | Recovery without clamp | With clamp | n1 of A2 in overload, without / with |
-|---|---|---|---|
-| tt | 17.7 us | 6.0 us | 0.44 / 0.99 V |
-| ss | 23.7 us | 7.9 us | 0.30 / 0.65 V |
-| ff | 14.2 us | 5.1 us | 0.57 / 1.29 V |
+| Clamp (W/L um) | gain_min, ss 85 C | Recovery ss / ss 85 C / ff 1.62 V / tt 1.62 V |
+|---|---|---|
+| none | not run | 23.7 us at ss (extracted op-amps, first cut) |
+| 20/1 | 9.958 | 13.8 / 15.3 / 16.4 / 15.5 us |
+| 40/1 (adopted) | 9.951 | 12.7 / 13.7 / 15.3 / 14.2 us |
+| 40/2 | 9.959 | 14.8 / 16.3 / 17.3 / 16.4 us |
+| 72/0.5 | 9.836 | 9.3 / 8.4 / 11.2 / 10.3 us |
+| 144/0.5 | 9.729 | 8.1 / 6.9 / 10.1 / 9.2 us |
 
-These figures come from extracted op-amps in the macro, with INP at VDD for 20 us and then back to vid = +50 mV, timed until OUT stays within 5 mV of its final value. The clamp moves the offset without mismatch by -0.02 mV at tt and -0.01 mV at ff and 85 C (schematic).
+These are schematic runs of the dcgain and overload benches on copies of both cells, INP at VDD for 20 us and then back to vid = +50 mV, timed until OUT stays within 5 mV (1 % of the 0.5 V output step) of its final value. Each size was set in both cells. An lvt diode, tried on copies, gave 12 to 19 us. The sizes that come near 10 us at ss, 72/0.5 and larger, miss gain_low (at least 9.85) at ss and 85 C, so the overload row's 20 us is met with 40/1 and the 10 us aim is missed (Design failures, section Overload recovery at ss). The figures for the adopted clamp with the op-amps extracted are in the datasheet.
 
 ## Pair dummies
 
