@@ -33,9 +33,10 @@ XCN1B n1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 XCN1C n1 VDD sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 
 * OVERLOAD CLAMP
-* A standard-threshold diode holds n1 about 0.25 V beyond its operating level when an input is driven to a rail,
-* so recovery is not left to the first stage's slew. At the operating level it carries only a few nA.
-XMC n1 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=144 l=0.5 ad=41.76 as=41.76 pd=288.58 ps=288.58 $ short for a low threshold, wide to hold n1 at ss
+* A standard-threshold diode catches n1 a few tenths of a volt beyond its operating level when an input is driven
+* to a rail, so recovery is not left to the first stage's slew. It is kept small because it leaks into n1 when OUT
+* is high on a 1.62 V supply: 144/0.5 took the chord gain to 9.73 at ss and 85 C, 40/1 leaves 9.95.
+XMC n1 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * SECOND STAGE
 * The driver is wide so that it stays near weak inversion with OUT 0.16 V under VDD at ss. Its gate adds about 3.5 pF to Cn1.

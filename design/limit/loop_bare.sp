@@ -6,7 +6,7 @@ leeshift loop: loop gain of A1 and A2 in the macro by double injection at each o
 * stay equal to the leeshift subcircuit apart from the injection sources.
 Xbias vdd_pin 0 pd pd_buf pdb_buf ib1 ib2 bias
 Xa1 vdd_pin 0 inn fb1 a1_drive ib1 pd_buf pdb_buf ncff_opamp
-Xa2 vdd_pin 0 inp fb2 a2_drive ib2 pd_buf pdb_buf ncff_opamp
+Xa2 vdd_pin 0 inp fb2 a2_drive ib2 pd_buf pdb_buf ncff_opamp_b7
 Xrnet ref fb1 v1 fb2 out 0 rnet_bare
 Xhold vdd_pin 0 out ref pd_buf pdb_buf out_hold
 Cw_fb1 fb1 0 5f

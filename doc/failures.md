@@ -41,7 +41,7 @@ Each failure met while building the macro, with its cause and fix. The figures a
 ## Open: CMRR stretch row
 
 - Seen: 61 to 78 dB over 50 mismatch samples at tt on the first cut (cmrr bench), 64.8 dB worst of 50 with nine 20 kOhm units a resistor (`signoff sim signoff/leeshift.toml cmrr --corner tt`, op-amps extracted).
-- Cause: the resistor ratio match, the op-amps' finite first-stage gain and the REF source against R1, in that order on the first cut. Three attempts on the schematic (Verification notes, section CMRR attempts) reached 69.6 dB and leave 118 ppm of systematic error, which alone caps the row near 78.5 dB.
+- Cause: the resistor ratio match, the op-amps' finite first-stage gain and the REF source against R1, in that order on the first cut. Three attempts on the schematic (Verification notes, section CMRR attempts) reached 72.8 dB at best, with an NMOS cascode and twice the resistor area, and leave 122 ppm of systematic error, which alone caps the row near 78.3 dB.
 - Status: stretch row, printed as missed and gating nothing. 80 dB needs a trim.
 
 ## Power-down current read negative

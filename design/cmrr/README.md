@@ -28,23 +28,29 @@ cmrr.toml takes each block's netlist from a var, so the same file also runs func
 
 ## Results
 
-Worst of 50 samples at tt, schematic, signoff's fixed seeds. The sigma columns are of cm_ppm.
+Worst of 50 samples at tt, schematic, signoff's fixed seeds, with the 40/1 overload clamp (XMC) of cells/ncff_opamp.spice in every op-amp copy (`design/cmrr/run.sh` on 2026-12-24, commit 50c937d with the cascode copies' clamp set to 40/1). The sigma columns are of cm_ppm.
 
 | Attempt | Worst (dB) | Resistors, sigma (ppm) | Op-amps, sigma (ppm) | Systematic (ppm) |
 |---|---|---|---|---|
-| a, nine 20 kOhm units a resistor | 63.7 | 61.7 | 46.1 | 467 (66.6 dB) |
-| b, a with the cascode | 68.8 | 63.4 | 37.3 | 223 (73.0 dB) |
-| c, b with twice the resistor area | 69.6 | 44.6 | 37.3 | 223 (73.0 dB) |
+| a, nine 20 kOhm units a resistor | 65.2 | 61.7 | 47.8 | 365 (68.8 dB) |
+| b, a with the cascode | 71.7 | 63.3 | 37.8 | 122 (78.3 dB) |
+| c, b with twice the resistor area | 72.8 | 44.6 | 37.8 | 122 (78.3 dB) |
 
-Twice the resistor area doubles the units' parasitic capacitance along R4, which takes A2's margin from 76 to 64 degrees at ss with the cascode. Four times the area gave A2 49 degrees at ff, -40 C, so c stops at twice.
+    design/cmrr/run.sh a cells/rnet.spice cells/ncff_opamp.spice cells/ncff_opamp_b7.spice
+    design/cmrr/run.sh b cells/rnet.spice design/cmrr/ncff_opamp_cascode.spice design/cmrr/ncff_opamp_b7_cascode.spice
+    design/cmrr/run.sh c design/cmrr/rnet_area2.spice design/cmrr/ncff_opamp_cascode.spice design/cmrr/ncff_opamp_b7_cascode.spice
 
-The op-amps in these rows carry the overload clamp (XMC) of cells/ncff_opamp.spice. Its leakage at n1 costs A1 gain, and the same attempts on the op-amp without it give 65.4, 71.0 and 72.1 dB, with systematic parts of 360, 118 and 118 ppm.
+Attempt a is the product's circuit. The sign-off row, with the op-amps extracted, gives 64.8 dB on the same seeds.
 
-Without the clamp, the 118 ppm left in b and c is the REF source (56 ppm) and the op-amps' input errors (e1 - e2 = 62 ppm). e1 - e2 follows A1's first-stage gain: it is 303 ppm on the plain op-amp, 410 with the clamp, 167 with the cascode and the clamp and 62 with the cascode alone, while A1's loop gain at 10 Hz on the schematic reads 63.7, 61.3, 69.3 and 77.6 dB. A fixed 118 ppm alone caps the row at 78.5 dB, and the random part (62 ppm sigma in c) adds about 2.3 sigma in the worst of 50 samples. 80 dB needs the worst sample under 100 ppm, which takes a systematic part near zero and a random sigma near 30 ppm. Resistor area alone would need about six times today's unit area, and the op-amps' own random part (32 to 37 ppm) stays. We therefore expect a trim, rather than more area or gain, to be the step that reaches 80 dB.
+Twice the resistor area doubles the units' parasitic capacitance along R4, which took A2's margin from 76 to 64 degrees at ss with the cascode (loop bench, schematic, with the earlier 144/0.5 clamp). Four times the area gave A2 49 degrees at ff, -40 C, so c stops at twice.
+
+The systematic part is the REF source (0.1 x 100 Ohm / R1 = 56 ppm) and the op-amps' input errors, e1 - e2: 199 + 109 = 308 ppm on the product's op-amp and 52 + 15 = 67 ppm with the cascode. e1 - e2 follows A1's first-stage gain. Earlier runs of the same attempts with the first clamp (144/0.5, which leaked into n1) gave 63.7, 68.8 and 69.6 dB, and without any clamp 65.4, 71.0 and 72.1 dB with systematic parts of 360, 118 and 118 ppm, so the adopted 40/1 clamp costs the cascode's attempts about 4 ppm.
+
+A fixed 122 ppm alone caps the row at 78.3 dB, and the random part (50 ppm sigma in c, resistors and op-amps together) adds about 2.1 sigma in the worst of 50 samples. 80 dB needs the worst sample under 100 ppm, which takes a systematic part near zero and a random sigma near 30 ppm. Resistor area alone would need about six times today's unit area, and the op-amps' own random part (38 to 48 ppm) stays. We therefore expect a trim, rather than more area or gain, to be the step that reaches 80 dB. The cascode was not adopted: with it the row still stops under 78.3 dB and a trim is needed anyway. Its headroom (table below) would have allowed it.
 
 ## Cascode headroom
 
-vds - vdsat in mV from design/headroom.py, A1 (A2 within 20 mV), with the cascode variants.
+vds - vdsat in mV from design/headroom.py, A1 (A2 within 20 mV), with the cascode variants. This table was run while the copies carried the earlier 144/0.5 clamp and was not repeated with 40/1.
 
 | Case | Pair XM1, XM2 | Cascode XM1C, XM2C | Diode XMCD | Source XMCB2 |
 |---|---|---|---|---|
