@@ -141,3 +141,9 @@ The lead capacitor also changes A1's share of the supply rectification. At tt, A
 - Seen: `make crossings` failed at once after A2 became its own cell.
 - Cause: design/crossings.toml and the other design configurations listed only ncff_opamp, so the macro's netlist had no ncff_opamp_b7.
 - Fix: every configuration lists both cells with their layouts, and the model bench refuses a mix of extracted and schematic op-amp cells.
+
+## Start-up time read long from integration ringing
+
+- Seen: CI at commit 19fecf0 gave startup_time 17.76 us at ss with the 1 us ramp, against a limit of 20 us and 9.67 us on the first cut. OUT alternated by up to +-9 mV about its final value from one time point to the next for 20 us after the ramp, and the 5 mV settling band (1 % of the 0.5 V step) read that as a slow settle.
+- Cause: the startup bench let ngspice's step grow to 1 us, so that the 1 ms ramp ran quickly. After the ramp the loop's poles lie far above 1 MHz, and trapezoidal integration at 1 us steps rings point to point. The other transient benches hold the step to 100 ns or less.
+- Fix: the startup bench holds the step to 100 ns. At ss the 1 us ramp then settles in 8.43 us, and OUT is smooth after the ramp (`signoff sim signoff/leeshift.toml startup --corner ss`, 32 s for both ramps).
