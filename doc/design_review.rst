@@ -4,10 +4,16 @@ Design review
 The architecture was reviewed before design work, by reading and hand calculation, against the
 specification's limits and the worst corner of each case (R1 to R12). The first whole-macro cut was
 then reviewed with short runs on copies at crossings that the sign-off corners do not reach (R13 to
-R18). Each finding below has its failing case, its severity, the fix that was taken in, and the test
-or run that covers it. Figures are from the runs named in the last column. The op-amp has since been drawn, and the runs named "extracted" simulate both
-op-amps from its extracted netlist with the other blocks on the schematic. "Not run yet" means
-exactly that.
+R18). The drawn op-amp was reviewed with runs in the application's stress cases (R19 to R25), and
+the revised plan for the repairs, the stretch rows and the whole drawn macro by reading and hand
+calculation (R26 to R29). Each finding below has its failing case, its severity, the fix that was
+taken in, and the test or run that covers it.
+
+Figures are from the runs named in the last column. A figure that names no commit is from the run
+made when its finding was closed, on the design of that time, and was not repeated on today's
+design; the sign-off rows named beside it are run again by CI on every change. The op-amps are
+drawn, and the runs named "extracted" simulate both op-amp cells from their extracted netlists
+with the other blocks on the schematic. "Not run yet" means exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -27,8 +33,8 @@ exactly that.
        degrees (Design failures, section A1 phase margin with C1 = 4 pF).
      - loop bench at tt, ss and ff in sign-off (pm_a1_deg, pm_a2_deg, fc and t0 of both).
        loop without C1 on copies of rnet, extracted (``make limit-cases``, Verification notes,
-       section Limit cases): A1 has 45.0, 50.4 and 41.2 degrees at tt, ss and ff with the lead
-       capacitor, 18.6, 24.8 and 14.2 without it.
+       section Limit cases, commit 50c937d): A1 has 56.5, 64.4 and 49.7 degrees at tt, ss and ff
+       with the lead capacitor, 11.6, 18.3 and 6.7 without it.
    * - R2
      - serious
      - Every row at ss, -40 C, at the 1.42 V ripple trough: the standard PMOS needs about
@@ -114,25 +120,29 @@ exactly that.
      - minor
      - The application's case, with the bridge fed from the disturbed VDD: a large C1 slows A1
        at 13.56 MHz.
-     - C1 no larger than the margin needs.
-     - emi with the bridge (four 5 kOhm arms) on the VDD pin at tt, ss and ff and under 20
-       mismatch samples at tt, extracted (``make limit-cases``, Verification notes, section Limit
-       cases): each op-amp shifts by 7 to 12 mV and the macro by at most 0.67 mV (ss), 0.49 mV
-       over the samples. The run without C1 was not made, because A1 needs C1 for its margin.
+     - C1 no larger than the margin needs. The case became a bench with rows of the project's
+       own (R19, R25).
+     - emi_bridge in sign-off at every corner and under 20 mismatch samples at ss, with each
+       op-amp's own shift as a row (R19, R25): the macro -0.706, -0.607 and -0.763 mV at tt, ss and ff and -0.812 to -0.275 mV over the samples (CI at commit b60b497). ``make limit-cases`` (commit 50c937d):
+       20 samples at tt give -0.890 to -0.422 mV, and the figure is resolved at the sign-off
+       tolerance (Verification notes, section Limit cases). The run without C1 was not made,
+       because A1 needs C1 for its margin.
    * - R13
      - serious
      - pm_a1 at ff process, -40 C, 1.98 V, R and C low: 56.9 degrees, and 52.7 with 100 fF more
        at FB1 and 50 fF more at each of A1's fa, fb and fc. Drawing the op-amp adds at least that.
      - A 1.0 pF MIM lead capacitor across R2 in rnet. A1 has 69.4 degrees at that crossing, 66.1
-       with the extra capacitance, and 72.5, 75.5 and 69.2 at tt, ss and ff.
+       with the extra capacitance, and 72.5, 75.5 and 69.2 at tt, ss and ff. The lead capacitor
+       was sized again against the nine-unit R2 (R27).
      - Row pm_a1_ff_temps of the project's own (loop at ff with -40 and 85 C) in sign-off. loop
        over tt, ss and ff with the passives high and low, 1.62 and 1.98 V, -40 and 85 C, outside
-       sign-off (least 69.2 degrees). loop with and without C1 and the lead capacitor, and with the
-       extra capacitance, on copies (Design failures, section A1 margin at ff and -40 C). With the
-       op-amps extracted: 69.2, 72.7 and 65.3 degrees at tt, ss and ff and 65.3 at ff and -40 C
-       (sign-off run), at least 65.3 at the five crossings (``make crossings``), and 53.6 at ff
-       with C1 but no lead capacitor (``make limit-cases``). The drawn op-amp alone in A1's loop
-       holds 64.6 degrees at ff (opamp_pm in ``signoff run signoff/ncff_opamp.toml``).
+       sign-off (least 69.2 degrees, first cut). loop with and without C1 and the lead capacitor,
+       and with the extra capacitance, on copies (Design failures, section A1 margin at ff and
+       -40 C). With the op-amps extracted: 69.1, 71.4 and 66.1 degrees at tt, ss and ff and 66.6
+       at ff and -40 C (CI at commit b60b497), at least 66.4 at the five crossings (``make crossings``, commit
+       b60b497), and 40.0 at ff with C1 but no lead capacitor (``make limit-cases``, commit
+       50c937d). ncff_opamp alone in A1's loop holds 65.2 degrees at ff (opamp_pm in
+       ``signoff run signoff/ncff_opamp.toml``, CI at commit b60b497).
    * - R14
      - serious
      - model_agreement at every corner: the macro's shift is a small difference of the two
@@ -170,15 +180,17 @@ exactly that.
      - Measurement tests of offset, emi and wake at five crossing names: a live current passes, a
        dead one fails, and the bounds hold on both sides. wake at ss and 85 C, emi at ss and 85 C
        and offset at ff and 1.62 V print their figures (runs outside sign-off). emi and wake at
-       the five crossings, extracted (``make crossings``, Verification notes, section Crossings),
-       with supply currents from 243.5 to 315.9 uA. offset was not run at the crossings.
+       the five crossings, extracted (``make crossings``, Verification notes, section Crossings,
+       commit 50c937d), with supply currents from 276.8 to 360.0 uA. offset was not run at the
+       crossings.
    * - R17
      - minor
      - emi at vid = 0 is the kindest input: at ss, vid = +50 mV gives -38 uV, and at ss and 85 C
        -70 uV, still far under the limit (the review's runs on copies of the first cut).
      - The datasheet gives the shift over the input range, not only at vid = 0.
      - emi at vid = -50, 0 and +50 mV at tt, ss and ff, extracted (``make limit-cases``,
-       Verification notes, section Limit cases): the worst is -73 uV at ss with vid = +50 mV.
+       Verification notes, section Limit cases, commit 50c937d): the worst is -79.8 uV at ss
+       with vid = +50 mV.
    * - R18
      - minor
      - wake at ss, vstep = +50 mV: OUT peaks at 1.480 V against a final 1.398 V about 3 us after
@@ -187,6 +199,123 @@ exactly that.
        level at ss, V1 stays low while the feedforward pole-zero pair settles, and A2 copies V1's
        error nine times into OUT. No change, because the wake row holds with 14 us to spare. A
        preset window twice as long would lower the peak to 1.442 V (copy).
-     - wake at ss with vstep = +-50 mV in sign-off (5.58 and 5.29 us). The waveform probe is
+     - wake at ss with vstep = +-50 mV in sign-off (5.74 and 7.78 us, CI at commit b60b497). The waveform probe is
        recorded in Design failures, section Wake overshoot at ss with vstep = +50 mV. The vstep
-       sweep at ss, extracted (``make limit-cases``): 3.57 to 5.56 us.
+       sweep at ss, extracted (``make limit-cases``, commit 50c937d): 5.74 to 7.98 us.
+   * - R19
+     - serious
+     - Bridge fed from the disturbed VDD pin: each drawn op-amp shifted by about 9.4 mV at tt,
+       against 1.1 to 2.1 mV on the schematic. Every pair dummy had gate, source and drain on
+       the tail, so LVS dropped them while their gates sat on tail1.
+     - Each dummy on its own diffusion, 0.3 um from the pair's, with gate, source and drain on
+       VSS, in both op-amp cells. One n+ implant runs across the gap (Design failures, sections
+       Pair dummies on the tail and Implant gap after the broken diffusion). Extracted wiring
+       capacitance of tail1 fell from 75.2 fF with four dummy gates to 49.4 fF, and of tail3
+       from 53.8 to 39.8 fF; their whole load at 13.56 MHz from 980 to 726 fF and from 760 to
+       652 fF (tt).
+     - Rows of the project's own in sign-off, on the extracted op-amps: emi_bridge (the macro,
+       within +-10 mV at every corner), emi_bridge_a1 and emi_bridge_a2 (each op-amp's own shift,
+       within +-5 mV): the macro -0.706, -0.607 and -0.763 mV at tt, ss and ff, A1 0.877, 1.299 and 0.563 mV, A2 0.171, 0.692 and -0.200 mV (CI at commit b60b497). ``make crossings`` (commit b60b497): the macro -0.50 to -1.10 mV, A1 0.57 to
+       1.09 mV, A2 -0.52 to 0.59 mV. The planted layout fault dummy_gates_on_tail, a patch to
+       layout/ncff_opamp.py with ``build = "make -B layout"``, is checked for each op-amp's row
+       (faults dummy_gates_on_tail_a1 and _a2): caught at every corner, A1 at 7.86 to 12.66 mV and A2 at 6.76 to 10.63 mV (CI at commit b60b497). The tail capacitances are in the
+       Verification notes, section The drawn op-amp.
+   * - R20
+     - serious
+     - 100 mV peak at 13.56 MHz on INP alone behind its 5 kOhm bridge arm: EMIRR 19.2 dB at ss on
+       the first cut.
+     - R19's repair. No further change to the tail was needed.
+     - emirr bench in sign-off, the wave set by an AC run to 100 mV peak at the INP pin, with
+       EMIRR of at least 30 dB as a row of the project's own: 36.9, 33.2 and 41.3 dB at tt, ss and ff (CI at commit b60b497). ``make crossings`` (commit b60b497): 34.9
+       to 40.3 dB (shift 0.97 to 1.79 mV).
+   * - R21
+     - serious
+     - INP driven to VDD for 20 us, then back to vid = +50 mV: OUT returned within 1 % in 23.1 us
+       at ss on the first cut, because A2's n1 was left at 0.44 V and came back at the first
+       stage's slew rate.
+     - A 40/1 standard-threshold PMOS diode from VDD to n1 in both op-amp cells (XMC). The size
+       is a trade against leakage into n1 with OUT high on a low supply: 144/0.5 reached 8.1 us
+       at ss but took gain_low to 9.73 at ss and 85 C (Design failures, sections Overload clamp
+       that leaks and Overload recovery at ss). The 10 us aim is missed.
+     - overload bench in sign-off, at most 20 us as a row of the project's own: 8.81, 12.61 and 7.10 us at tt, ss and ff (CI at commit b60b497).
+       ``make crossings`` (commit b60b497): 6.71 to 15.21 us, the worst at ff, 1.62 V. The clamp's size table is in
+       the op-amp's design notes (schematic runs).
+   * - R22
+     - minor
+     - Input common mode outside the bridge's range at ss: the output took the wrong sign at
+       0.3 V and at 1.5 V.
+     - Recorded and not mended; no change was tried for it. The bridge holds the common mode
+       at VDD/2, and the reversals lie at least 0.6 V below and 0.7 V above it at every corner.
+       The datasheet gives the range where the gain row holds at each corner and where the
+       output takes the wrong sign.
+     - cm_range bench (DC sweeps and a stepped transient, vid = +-50 mV), printed at tt, ss and
+       ff and gating nothing (``signoff sim signoff/leeshift.toml cm_range --corner C``, commit
+       50c937d, extracted op-amps): in the transient the chord gain holds from 0.36 to 1.62 V at
+       tt, 0.45 to 1.38 V at ss and 0.35 to 1.73 V at ff. The output takes the wrong sign at and
+       above 1.71, 1.54 and 1.88 V, and at and below 0.18 V at tt and 0.15 V at ff; at ss the
+       transient shows no reversal at the low end and the DC sweep one at and below 0.20 V.
+   * - R23
+     - serious for its stretch row
+     - cmrr, worst of 50 samples at tt: 58.9 dB on the first cut's schematic, with resistor
+       mismatch, finite open-loop gain and the REF source against R1 in that order.
+     - Three attempts, each split into resistor, op-amp and systematic parts: nine 20 kOhm units
+       a resistor (adopted), an NMOS cascode on the main pairs (not adopted), and twice the
+       resistor area (not adopted). 80 dB is not reached; 122 ppm of systematic error alone caps
+       it near 78.3 dB, so it needs a trim.
+     - cmrr in sign-off (stretch, listed in signoff/pending): 64.8 to 73.8 dB over 50 samples at tt, extracted (CI at commit b60b497). design/cmrr/run.sh on the
+       schematic: 65.2, 71.7 and 72.8 dB (Verification notes, section CMRR attempts).
+   * - R24
+     - minor for its stretch row
+     - Bandwidth at ss 0.62 MHz, extracted, on the first cut.
+     - 20 kOhm units, a 1.0 pF lead capacitor sized against the nine-unit R2, and B = 7 in A2
+       only, which became its own cell ncff_opamp_b7, drawn by the same script. Supply current
+       at tt 304.0 uA against at most 330.
+     - ac in sign-off on the extracted op-amps, with the gain at 1 MHz printed: 3.35, 2.76 and 3.64 MHz at tt, ss and ff, with the gain at 1 MHz 2.20, 2.28 and 2.14 dB under its low-frequency value (CI at commit b60b497).
+       opamp_pm_a2, a row of the project's own in signoff/ncff_opamp.toml, holds ncff_opamp_b7
+       in A2's loop: 81.4, 81.7 and 82.1 degrees (CI at commit b60b497).
+   * - R25
+     - serious
+     - The application's figure is the difference of the two op-amps' shifts, and mismatch in
+       that case had been run at tt only.
+     - Each op-amp's own shift kept small (R19) and held by its own row. Drawing A1 and A2 as
+       mirror images with equal feedback wiring belongs to the top level, which is not drawn yet.
+     - emi_bridge_mismatch in sign-off, 20 mismatch samples at ss, a row of the project's own:
+       -0.812 to -0.275 mV (CI at commit b60b497). ``make limit-cases``: 20 samples at tt, -0.890 to -0.422 mV. The rows on the whole drawn
+       macro are not run yet, because the top level is not drawn.
+   * - R26
+     - serious
+     - A cascode gate held against VSS has no headroom at the 1.42 V trough and at 1.98 V with
+       the bridge on the supply.
+     - The cascode gate of the attempt is a standard-threshold diode above the feedforward tail,
+       which follows the input common mode. It fitted, but the cascode was dropped, because the
+       CMRR row still needs a trim with it (R23).
+     - design/headroom.py on the cascode copies at ss, -40 C and ff, 85 C, at 1.42 V with the
+       inputs at 0.81 V and at 1.98 V with the inputs at 0.99 and 1.09 V: the pair keeps at least
+       110 mV and the cascodes 182 mV (Verification notes, section CMRR attempts; run with the
+       earlier 144/0.5 clamp in the copies).
+   * - R27
+     - serious
+     - With R2 built from nine 20 kOhm units, their parasitic capacitance lags A1's feedback
+       factor near its crossover at ff, and a 0.5 pF lead capacitor would leave A1 near 55
+       degrees.
+     - The lead capacitor sized on the schematic against the nine-unit R2: 1.0 pF gives 69.4
+       degrees at ff, -40 C (0.75 pF 64.7, none 41.7; Design failures, section Lead capacitor
+       against the nine-unit R2).
+     - loop at ff, -40 C on the schematic before the op-amp was redrawn: 69.4 degrees. pm_a1 and
+       pm_a1_ff_temps in sign-off, extracted: A1 at 69.1, 71.4 and 66.1 degrees at tt, ss and ff, and 66.6 at ff, -40 C (CI at commit b60b497). The closed-loop figure of A1 in the whole
+       drawn macro is not run yet, because the top level is not drawn.
+   * - R28
+     - serious
+     - out_hold_leakage as first written could be met by a switch that never closes.
+     - The locked row prints only while OUT is held within 1 mV of REF.
+     - Not run yet: out_hold is not drawn, and its configuration is listed in signoff/pending.
+   * - R29
+     - serious
+     - The planted circuit faults patch cells/bias.spice and cells/rnet.spice, which the benches
+       stop reading once those blocks are drawn.
+     - Plant each slip in the schematic and in the layout script together, with
+       ``build = "make -B layout"``.
+     - Not run yet: bias and rnet are not drawn, so both faults still patch the schematic, which
+       the benches simulate. They are caught today (faults check of signoff/leeshift.toml:
+       startup_never_fires by function_tt, lead_cap_across_r3 by pm_a1, CI at commit b60b497), and ``make fault-model`` shows the rnet fault turning the model's figure from
+       +8.9 to -18.2 uV at tt.

@@ -29,44 +29,43 @@ The transistor figure is the bench's own transient: the emi deck with the interf
 
 ### Results
 
-Model bench, `signoff sim signoff/leeshift.toml model --corner C` at commit 4da5626 on 2026-12-24, both op-amps extracted and the bias, rnet and out_hold on the schematic. Shifts in uV, input-referred.
+Model bench in the sign-off run of CI on a clean clone (`signoff run signoff/leeshift.toml`, commit b60b497, 2026-12-24), both op-amp cells extracted and the bias, rnet and out_hold on the schematic. Shifts in uV, input-referred.
 
 | Corner | Model | Transistors | Agreement (dB) | A1 model / transistors | A2 model / transistors | Every second-order term | Feedforward share |
 |---|---|---|---|---|---|---|---|
-| tt | +3.71 | +3.95 | -0.55 | 51.4 / 54.1 | 55.2 / 58.0 | +3.98 | 1.0 % |
-| ss | +2.65 | +2.35 | +1.04 | 45.3 / 48.6 | 47.9 / 50.9 | +2.54 | 2.1 % |
-| ff | +3.77 | +3.97 | -0.44 | 48.5 / 41.5 | 52.3 / 45.5 | +3.85 | 1.7 % |
+| tt | +8.91 | +8.25 | +0.67 | 74.8 / 77.5 | 83.7 / 85.7 | +9.67 | -1.0 % |
+| ss | +8.62 | +6.74 | +2.13 | 72.1 / 74.5 | 80.7 / 81.2 | +8.61 | -0.3 % |
+| ff | +14.46 | +13.58 | +0.54 | 69.6 / 63.3 | 84.1 / 76.9 | +15.58 | -0.8 % |
 
-- Each op-amp's term is within 0.7 dB of its transient shift at tt and ss and 1.2 to 1.4 dB high at ff. The macro figure agrees better than that at ff, because the same error sits in both terms.
-- The column "every second-order term" takes the pair's full Hessian in place of the gp form. It agrees with the transistors within 0.7 dB at each corner, and differs from the gp form by 0.2 to 0.6 dB.
-- The tail phasor that the held block predicts matches the one probed in the macro within 0.02 %.
-- The model also follows the sign. With the op-amps on the schematic (`--schematic` at tt, same commit) the shift is negative, -5.72 uV in the model against -4.92 uV on transistors (+1.30 dB). The extracted netlist, with its own fingers, junction areas and wiring capacitance, turns it positive, and the model turns with it.
+- Each op-amp's term is within 0.3 dB of its transient shift at tt and ss and 0.8 dB high at ff. The macro's figure is their difference, 9 to 21 % of each term, so a small error in one term moves it by more: at ss A1's term reads 0.29 dB low and A2's 0.05 dB low, and the macro 2.13 dB high, the least margin to the 3 dB row.
+- The column "every second-order term" takes the pair's full Hessian in place of the gp form. It agrees with the transistors within 2.1 dB at each corner (+1.4, +2.1 and +1.2 dB).
+- Against the first cut (10 kOhm units, B = 4 in both op-amps, dummies on the tails), each op-amp's term is 40 to 50 % larger at tt and the macro's figure two to three and a half times larger, still more than 700 times under the limit.
 
-The planted fault lead_cap_across_r3 moves the lead capacitor from R2 to R3. In sign-off it is caught by pm_a1 at ff (53.1 degrees). `make fault-model` runs the model bench on the project and on a patched copy at every corner (2026-12-24, commit dc2114f, 253 s, op-amps extracted; uV):
+The planted fault lead_cap_across_r3 moves the lead capacitor from R2 to R3. In sign-off it is caught by pm_a1. `make fault-model` runs the model bench on the project and on a patched copy at every corner (2026-12-24, commit 4d3cef6, 295 s, both op-amp cells extracted; uV):
 
 | Corner | Model, project / fault | Transistors, project / fault | Agreement, project / fault (dB) |
 |---|---|---|---|
-| tt | +3.71 / -2.18 | +3.95 / -1.68 | -0.55 / +2.27 |
-| ss | +2.65 / -3.65 | +2.35 / -2.91 | +1.04 / +1.96 |
-| ff | +3.77 / -0.72 | +3.97 / -0.21 | -0.44 / +10.68 |
+| tt | +8.91 / -18.19 | +8.25 / -19.79 | +0.67 / -0.73 |
+| ss | +8.62 / -20.34 | +6.74 / -23.21 | +2.13 / -1.15 |
+| ff | +14.46 / -23.06 | +13.58 / -24.62 | +0.54 / -0.57 |
 
-The fault turns the macro's shift negative at every corner, in the model as on transistors. At ff the two op-amps' terms then cancel to 0.6 %, and the gp form misses by 10.7 dB, so model_agreement fails there as well. Every second-order term of the pairs gives -0.16 uV there, within 2.1 dB of the transistors. After that run the script was changed to report a row that the fault makes the model miss in its table rather than exit on it; its table step was checked on the recorded logs and gives the same figures.
+The fault turns the macro's shift negative at every corner, in the model as on transistors, and the model follows it within 1.2 dB. On transistors the project's figure is now 6.7 to 13.6 uV, against 2.4 to 4.0 uV with the first cut's resistor array and op-amps. The figure is still a difference of two terms of similar size, so an error of a few percent in one term moves it by decibels; at ss the project's agreement is 2.13 dB, the least margin to the 3 dB row in this run.
 
 ### Against frequency and amplitude
 
-`make sweep-frequency` runs the same block and probe runs from 1 MHz to 1 GHz at tt, ss and ff, 200 mV peak on the pin at each frequency, and the emi transient at 1, 13.56 and 100 MHz at tt. `make sweep-amplitude` scales the 13.56 MHz result as the square of the amplitude from 10 mV to 1 V, with transients at 0.1, 0.4 and 1 V at tt. Both ran on 2026-12-24 at commit 04bd530 (model code as at 4da5626). The CSVs are written to build/model, and the plots are in the datasheet.
+`make sweep-frequency` runs the same block and probe runs from 1 MHz to 1 GHz at tt, ss and ff, 200 mV peak on the pin at each frequency, and the emi transient at 1, 13.56 and 100 MHz at tt. `make sweep-amplitude` scales the 13.56 MHz result as the square of the amplitude from 10 mV to 1 V, with transients at 0.1, 0.4 and 1 V at tt. Both ran on 2026-12-24 at commit 50c937d (687 and 384 s), both op-amp cells extracted and the bias, rnet and out_hold on the schematic. The CSVs are written to build/model, and the plots are in the datasheet.
 
 | Point at tt | Model (uV) | Transistors (uV) | Agreement (dB) |
 |---|---|---|---|
-| 1 MHz, 200 mV | +0.69 | +0.64 | +0.67 |
-| 13.56 MHz, 200 mV | +3.71 | +3.95 | -0.55 |
-| 100 MHz, 200 mV | -2.08 | -0.68 | +9.7 |
-| 13.56 MHz, 100 mV | +0.93 | +0.99 | -0.57 |
-| 13.56 MHz, 400 mV | +14.8 | +15.4 | -0.35 |
-| 13.56 MHz, 1 V | +92.7 | failed | the emi checks refuse the run: VDD current fell from 267.5 to 232 uA under the interferer |
+| 1 MHz, 200 mV | +2.65 | +1.79 | +3.4 |
+| 13.56 MHz, 200 mV | +8.91 | +8.25 | +0.67 |
+| 100 MHz, 200 mV | +22.5 | +22.7 | -0.08 |
+| 13.56 MHz, 100 mV | +2.23 | +2.07 | +0.65 |
+| 13.56 MHz, 400 mV | +35.6 | +32.3 | +0.85 |
+| 13.56 MHz, 1 V | +222.6 | failed | the emi checks refuse the run: VDD current fell from 304.1 to 261.8 uA under the interferer |
 
-- Above about 80 MHz at tt the macro's figure changes sign and grows to -12 uV at 1 GHz (-20 uV at ss). The largest magnitude over the whole sweep is 20 uV, 500 times under the specification's limit.
-- At 100 MHz the two op-amps' terms are within 2 % of each other on transistors, so the macro figure is a difference of 1.6 %, and the model's errors of 0.4 and 0.7 dB on the two terms become 9.7 dB on the macro. The sign still agrees. Only the 13.56 MHz figure is locked.
+- The largest magnitude over the whole sweep is 53.7 uV, at 1 GHz at tt (51.6 uV at ss, 53.0 uV at ff), 186 times under the specification's limit. At ss the macro's figure changes sign three times between 1 and 10 MHz and reaches -10.9 uV near 6.3 MHz.
+- At 1 MHz the two op-amps' terms are -5.3 and -2.6 uV in the model, so the macro's figure is again a difference, and the model reads 3.4 dB high there. Only the 13.56 MHz figure is locked.
 - At 1 V peak the supply falls to 0.8 V on each trough and the macro no longer runs as a linear amplifier, so the square law has no transistor figure to hold to there.
 
 ## Gain error
@@ -75,9 +74,11 @@ model/gain.py holds each op-amp at its level and reads its open-loop gain there 
 
 | Corner | Least chord gain, model / macro | Greatest, model / macro | A1 / A2 open loop (dB) |
 |---|---|---|---|
-| tt | 9.9569 / 9.9569 | 9.9607 / 9.9608 | 53.9 / 69.8 |
-| ss | 9.9574 / 9.9574 | 9.9605 / 9.9605 | 54.0 / 69.9 |
-| ff | 9.9281 / 9.9282 | 9.9396 / 9.9396 | 49.9 / 65.1 |
+| tt | 9.9607 / 9.9607 | 9.9649 / 9.9649 | 59.5 / 69.5 |
+| ss | 9.9599 / 9.9599 | 9.9632 / 9.9632 | 59.5 / 69.3 |
+| ff | 9.9395 / 9.9396 | 9.9504 / 9.9504 | 55.4 / 65.8 |
+
+From the model bench in the same CI run (commit b60b497).
 
 ## Offset
 
@@ -85,11 +86,11 @@ model/offset.py draws 500 mismatch copies of one pair finger and one mirror fing
 
 | Corner | Model sigma (mV) | Model mean +- 3 sigma (mV) |
 |---|---|---|
-| tt | 1.24 | -3.73 to 3.73 |
-| ss | 1.35 | -4.11 to 4.00 |
-| ff | 1.18 | -3.44 to 3.61 |
+| tt | 1.24 | -3.85 to 3.61 |
+| ss | 1.35 | -4.20 to 3.91 |
+| ff | 1.18 | -3.67 to 3.38 |
 
-The offset row's 50 samples at tt give a sigma of 0.98 mV (mean +- 3 sigma -2.92 to 2.98 mV), so the model reads 2.0 dB high. A regression of 30 macro samples on their own devices' threshold shifts gave the model's weights (1.00 for the pair, 0.43 for the mirror), and 130 macro samples at DC gave 1.10 mV, so part of the gap is the bench's own draw. Both figures are well inside the specification's +-6 mV.
+The offset row's 50 samples at tt give a mean of -0.37 mV and a sigma of 1.28 mV (mean +- 3 sigma -4.21 to 3.46 mV), within 0.3 dB of the model (CI at commit b60b497). On the first cut the same row gave a sigma of 0.98 mV against the same model figure, 2.0 dB apart. The op-amps' devices are the same, and the resistor array now has 36 units instead of 20, which changes the mismatch draw of every sample; 130 macro samples at DC on the first cut gave 1.10 mV, so the row's 50-sample sigma moves by that much with the draw alone. Both figures are inside the specification's +-6 mV, the row's worst now 1.8 mV inside.
 
 ## Noise
 
@@ -97,11 +98,11 @@ model/noise.py takes each op-amp's input-referred density from a .noise of the o
 
 | Corner | 1 kHz, model / macro (nV/rtHz) | 10 kHz (nV/rtHz) | 0.1 to 10 Hz (uV rms) | 10 Hz to 100 kHz (uV rms) |
 |---|---|---|---|---|
-| tt | 94.4 / 94.4 | 82.2 / 82.1 | 5.63 / 5.62 | 26.6 / 26.4 |
-| ss | 86.3 / 86.2 | 73.9 / 73.9 | 5.14 / 5.14 | 24.2 / 23.9 |
-| ff | 99.2 / 99.1 | 86.1 / 86.1 | 6.11 / 6.11 | 27.7 / 27.5 |
+| tt | 95.9 / 95.8 | 83.9 / 83.8 | 5.61 / 5.61 | 27.1 / 26.9 |
+| ss | 87.6 / 87.6 | 75.6 / 75.5 | 5.13 / 5.13 | 24.7 / 24.5 |
+| ff | 100.6 / 100.5 | 87.8 / 87.7 | 6.10 / 6.10 | 28.2 / 28.0 |
 
-Each op-amp gives 65.6 nV/rtHz at 1 kHz at tt and the network 17.3 nV/rtHz. The wide band reads about 1 % high in the model, which takes the gain as flat to 100 kHz.
+Each op-amp gives 65.6 nV/rtHz at 1 kHz at tt and the network 24.4 nV/rtHz, up from 17.3 with 10 kOhm units. The wide band reads about 1 % high in the model, which takes the gain as flat to 100 kHz. From the model bench in the CI run at commit b60b497.
 
 ## What the model leaves out
 

@@ -1,25 +1,44 @@
 # Verification notes
 
-These are the runs made outside sign-off, each with the command that made it and the netlists it used. Since the op-amp is drawn, the crossing and limit-case runs simulate both op-amps from the netlist that Magic extracts from layout/ncff_opamp.py, and the bias, rnet and out_hold from their schematics. The headroom, EMI measurability and bench-time sections are older runs on the schematic with estimated wire loads in the op-amp (commit 564ad3c), and were not repeated on the drawn op-amp.
+These are the runs made outside sign-off, each with the command that made it and the netlists it used. The op-amps are drawn, so the crossing and limit-case runs simulate A1 and A2 from the netlists that Magic extracts from build/gds/ncff_opamp.gds and build/gds/ncff_opamp_b7.gds, and the bias, rnet and out_hold from their schematics. The headroom and CMRR runs are on the schematic of every block. The EMI measurability and bench-time sections are older runs on the schematic with estimated wire loads in the op-amp (commit 564ad3c), and were not repeated on the drawn op-amp.
 
 ## The drawn op-amp
 
-layout/ncff_opamp.py draws one ncff_opamp with klayout.db in four bands under Cn1: the input pairs with the tails, bias diode and wake-up timer, then the PMOS mirrors, replica, power-down clamps and header, then the NMOS sinks and the timer's MOS capacitors, then the driver (32 fingers of 20/2) and the feedforward output device. The main pair and the feedforward pair are each a two-row common-centroid array (A A B B over B B A A) with a dummy at each end whose gate, source and drain are on the tail, so the dummies carry no current and netgen drops them as shorted devices. Their capacitance is in the extracted netlist. The PMOS mirrors are interdigitated on shared VDD stripes with VDD-tied dummies. Every module sits in its own tap ring. Cn1 is three 28.6 um MIM plates on one metal3 sheet, which is their bottom plate and is tied to VDD; the top plates meet on metal4 and go to n1. Ports are labelled on metal3 in the top cell. The cell is 90.8 x 164.0 um (14888 um2).
+layout/ncff_opamp.py draws both op-amp cells with klayout.db, ncff_opamp (A1) with a feedforward output ratio B = 4 and ncff_opamp_b7 (A2) with B = 7, the script's second argument. Each is drawn in four bands under Cn1: the input pairs with the tails, bias diode and wake-up timer, then the PMOS mirrors, replica, power-down clamps, overload clamp and header, then the NMOS sinks and the timer's MOS capacitors, then the driver (32 fingers of 20/2) and the feedforward output device. The main pair and the feedforward pair are each a two-row common-centroid array (A A B B over B B A A). Each row has a dummy at each end on a diffusion of its own, 0.3 um from the pair's under one n+ implant, with gate, source and drain on VSS, so the dummies carry no current, load no tail and are dropped by netgen as shorted devices. The PMOS mirrors are interdigitated on shared VDD stripes with VDD-tied dummies. Every module sits in its own tap ring. Cn1 is three 28.6 um MIM plates on one metal3 sheet, which is their bottom plate and is tied to VDD; the top plates meet on metal4 and go to n1. Ports are labelled on metal3 in the top cell. Each cell is 90.8 x 163.47 um (14843 um2).
 
-`signoff run signoff/ncff_opamp.toml` at commit e33daac: SIGNOFF PASS. The kit's KLayout and Magic decks find no violation (density and antenna rules are not run), netgen matches 40 devices and 8 ports, and Magic extracts 1690 fF of wiring capacitance (no wire resistance). The planted fault, a patch to layout/ncff_opamp.py that ties Cn1's bottom plate to VSS (tests/faults/cn1_bottom_plate_on_vss.patch), is caught by lvs: port VDD lacks one cap_mim_m3_1 bottom plate.
+In the extracted netlists (run folder of `signoff sim signoff/leeshift.toml cm_range`, commit 50c937d) no device has gate, source and drain on a tail: the twelve devices with all three on one net are the eight pair dummies on VSS and four mirror dummies on VDD, in each cell. Magic extracts 1676 fF of wiring capacitance in ncff_opamp and 1706 fF in ncff_opamp_b7 (no wire resistance).
 
-The opamp_loop bench holds one op-amp in A1's connection, with the kit's resistor units, C1 and the lead capacitor as its load and IBIAS from the bias cell. Its phase margin, extracted against schematic (`signoff sim signoff/ncff_opamp.toml opamp_loop --corner CORNER`, with `--schematic` for the second line):
+Extracted wiring capacitance of the op-amp's nodes, ncff_opamp (ncff_opamp_b7 in brackets where it differs), summed from the extracted netlists above. The whole load of the two tails at 13.56 MHz at tt is the small-signal admittance of the node with its devices, as C = Im(Y) / omega, from AC runs on the extracted op-amp while the dummies were repaired (not repeated after the overload clamp was resized, which touches no tail):
 
-| Netlist | tt | ss | ff |
+| Node | Wiring (fF) | Note |
+|---|---|---|
+| tail1 | 49.4 | 75.2 with the first cut's four dummy gates on it; whole load 726 fF at 13.56 MHz, 980 on the first cut |
+| tail3 | 39.8 | 53.8 on the first cut; whole load 652 fF at 13.56 MHz, 760 on the first cut |
+| n1 | 428.7 | |
+| m1 | 100.7 | |
+| fa | 89.1 (95.0) | |
+| fb | 70.2 | |
+| fc | 45.2 (48.8) | |
+| OUT | 137.9 (153.6) | |
+| INP, INN | 35.7, 35.5 | |
+| vddh | 158.1 (163.6) | |
+
+`signoff run signoff/ncff_opamp.toml` in CI on a clean clone (commit b60b497): SIGNOFF PASS. The kit's KLayout and Magic decks find no violation in either cell (density and antenna rules are not run), netgen matches 41 devices and 8 ports in each, and Magic extracts 1676 and 1706 fF of wiring capacitance. The planted fault, a patch to layout/ncff_opamp.py that ties Cn1's bottom plate to VSS (tests/faults/cn1_bottom_plate_on_vss.patch), is caught by lvs.
+
+The opamp_loop bench holds ncff_opamp in A1's connection, with the kit's resistor units, C1 and the lead capacitor as its load and IBIAS from the bias cell, and opamp_loop_a2 holds ncff_opamp_b7 in A2's connection. Phase margin, extracted (commit b60b497):
+
+| Bench | tt | ss | ff |
 |---|---|---|---|
-| extracted | 68.8 deg at 9.70 MHz | 72.6 deg at 7.71 MHz | 64.6 deg at 12.2 MHz |
-| schematic | 72.1 deg at 10.2 MHz | 75.3 deg at 8.04 MHz | 68.5 deg at 12.7 MHz |
+| opamp_loop, ncff_opamp as A1 | 68.5 deg at 7.41 MHz | 71.2 deg at 5.82 MHz | 65.2 deg at 9.46 MHz |
+| opamp_loop_a2, ncff_opamp_b7 as A2 | 81.4 deg at 1.86 MHz | 81.7 deg at 1.54 MHz | 82.1 deg at 2.21 MHz |
 
-The layout costs 3 to 4 degrees. In the macro, A1 has 69.2, 72.7 and 65.3 degrees at tt, ss and ff with the op-amps extracted (`signoff run signoff/leeshift.toml`, commit e33daac), 65.3 at ff and -40 C, and the least over the five crossings below is 65.3 degrees.
+In the macro (same CI run), A1 has 69.1, 71.4 and 66.1 degrees at tt, ss and ff, 66.6 at ff and -40 C, and A2 78.8 to 79.7 degrees; the least over the five crossings below is 66.4 degrees for A1 and 75.5 for A2. The schematic-against-extracted comparison of the first cut (3 to 4 degrees lost to the layout) was not repeated on these cells.
+
+The planted layout fault of the macro, dummy_gates_on_tail (tests/faults/dummy_gates_on_tail.patch, applied to both cells), was also run by hand on a clean copy with the emi_bridge bench at tt (`signoff sim signoff/leeshift.toml emi_bridge --corner tt`, commit 50c937d): A1's own shift 9.94 mV and A2's 8.23 mV, both outside the +-5 mV of their rows, while the macro's -1.71 mV stays inside its +-10 mV. Over 20 mismatch samples at tt the macro spanned -2.23 to -1.33 mV. So only the rows on each op-amp's own shift see this slip. In sign-off (faults dummy_gates_on_tail_a1 and _a2, CI at commit b60b497) the patched copy gave A1 7.86 to 12.66 mV and A2 6.76 to 10.63 mV over tt, ss and ff, and both rows caught it at every corner.
 
 ## Crossings
 
-`make crossings` runs function, loop, wake, startup, supply and emi through `signoff sim` on design/crossings.toml at five crossings of the specification's ranges that the sign-off corners do not reach. Only the named quantity moves away from its sign-off corner:
+`make crossings` runs function, dcgain, loop, wake, startup, supply, emi, emi_bridge, emirr and overload through `signoff sim` on design/crossings.toml at five crossings of the specification's ranges that the sign-off corners do not reach. Only the named quantity moves away from its sign-off corner:
 
 | Crossing | Process | VDD (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -29,79 +48,85 @@ The layout costs 3 to 4 degrees. In the macro, A1 has 69.2, 72.7 and 65.3 degree
 | ss_rclow | ss | 1.62 | -40 | low |
 | ff_rchigh | ff | 1.98 | 85 | high |
 
-Run at commit 0e6ed29 (the table printer and rnet variant script were changed during the run, which touches no netlist), 308 s of wall time beside the limit-case runs. Every row is met at every crossing.
+Run on 2026-12-24 at commit b60b497, clean, 394 s of wall time with four runs at once. Every row is met at every crossing. An earlier run at commit 50c937d, before the startup bench held its step to 100 ns, gave the same figures for every other bench.
 
 | Figure | Limit | ss_hot | ff_lowv | ff_cold | ss_rclow | ff_rchigh |
 |---|---|---|---|---|---|---|
-| function, worst input error (mV) | at most 6.75 | 0.264 | 0.430 | 0.251 | 0.248 | 0.421 |
-| pm_a1 (deg) | at least 55 | 72.6 | 66.6 | 65.3 | 67.7 | 71.1 |
-| pm_a2 (deg) | at least 55 | 95.6 | 96.6 | 95.5 | 93.4 | 96.5 |
-| emi_dc_shift (mV) | within +-10 | 0.0038 | 0.0028 | 0.0034 | 0.0002 | 0.0060 |
-| supply current, PD low (uA) | | 243.5 | 315.9 | 302.5 | 279.7 | 258.2 |
-| powerdown_current (uA) | at most 1 | 0.0071 | 0.121 | 0.0023 | 0.0017 | 0.138 |
-| wake, vstep = +50 / -50 mV (us) | at most 20 | 4.74 / 4.23 | 4.19 / 3.38 | 2.46 / 3.01 | 4.08 / 3.48 | 4.11 / 4.80 |
-| startup_time, 1 us ramp (us) | at most 20 | 8.43 | 5.35 | 1.82 | 9.75 | 3.33 |
-| startup_level, 1 us / 1 ms ramp (mV) | within +-50 | -2.66 / -2.64 | -4.30 / -4.30 | -1.42 / -1.40 | -2.49 / -2.48 | -2.21 / -2.21 |
+| function, worst input error (mV) | at most 6.75 | 0.490 | 0.563 | 0.233 | 0.344 | 0.387 |
+| gain_low / gain_high, chord gain | 9.85 to 10.15 | 9.943 / 9.952 | 9.939 / 9.948 | 9.962 / 9.967 | 9.961 / 9.963 | 9.938 / 9.951 |
+| pm_a1 (deg) | at least 55 | 71.1 | 66.4 | 66.6 | 67.4 | 70.8 |
+| pm_a2 (deg) | at least 55 | 79.3 | 82.8 | 78.4 | 82.8 | 75.5 |
+| A1 / A2 loop crossover (MHz) | | 5.29 / 1.54 | 8.52 / 2.08 | 10.3 / 2.66 | 9.14 / 2.20 | 5.79 / 1.76 |
+| emi_dc_shift (mV) | within +-10 | 0.0049 | 0.0114 | 0.0144 | 0.0035 | 0.0095 |
+| emi_bridge, the macro (mV) | within +-10 | -0.501 | -0.690 | -1.096 | -0.887 | -0.518 |
+| emi_bridge_a1 / _a2, each op-amp (mV) | within +-5 | 1.086 / 0.585 | 0.684 / -0.005 | 0.572 / -0.524 | 1.037 / 0.150 | 0.717 / 0.199 |
+| emirr (dB) | at least 30 | 34.9 | 39.4 | 40.3 | 36.1 | 36.9 |
+| overload recovery (us) | at most 20 | 13.4 | 15.2 | 6.7 | 9.1 | 9.8 |
+| supply current, PD low (uA) | | 276.8 | 360.0 | 343.5 | 315.9 | 295.0 |
+| powerdown_current (uA) | at most 1 | 0.0061 | 0.120 | 0.0018 | 0.0011 | 0.137 |
+| wake, vstep = +50 / -50 mV (us) | at most 20 | 5.75 / 4.99 | 4.21 / 4.12 | 2.60 / 3.50 | 4.31 / 5.46 | 3.72 / 5.82 |
+| startup_time, 1 us ramp (us) | at most 20 | 8.29 | 7.08 | 2.82 | 5.84 | 5.01 |
+| startup_level, 1 us / 1 ms ramp (mV) | within +-50 | -4.90 / -4.90 | -5.63 / -5.63 | -2.33 / -2.33 | -3.44 / -3.44 | -3.87 / -3.87 |
 
-The 1 ms ramp settles before the ramp ends at every crossing (startup_time 0). The powerdown row is judged only at the two ff crossings at 85 C, where the specification sets it; the others are printed. The whole table, with each op-amp's loop crossover and DC loop gain and each bench's other figures, is printed by the command into build/crossings.md.
+The 1 ms ramp settles before the ramp ends at every crossing (startup_time 0). The powerdown row is judged only at the two ff crossings at 85 C, where the specification sets it; the others are printed. The overload row's worst is 15.2 us at ff and 1.62 V, 4.8 us inside its limit and 5.2 us over the 10 us aim (Design failures, section Overload recovery at ss). The whole table, with each op-amp's DC loop gain and each bench's other figures, is printed by the command into build/crossings.md.
 
 ## Limit cases
 
-`make limit-cases` runs the design review's limit cases through `signoff sim` on design/limit_cases.toml, at the sign-off corners tt, ss and ff. Run at commit e33daac, clean, 2222 s of wall time beside the crossing runs and one whole sign-off run. Every case below is met. The whole table is printed by the command into build/limit_cases.md.
+`make limit-cases` runs the design review's limit cases through `signoff sim` on design/limit_cases.toml, at the sign-off corners tt, ss and ff. Run on 2026-12-24 at commit 50c937d, with the rnet variants of design/limit/ written again by design/limit/variants.py from the 20 kOhm array in the working tree (committed after the run) and the CMRR copies changed, which no limit case reads; 2865 s of wall time with three runs at once, beside the model sweeps and the crossing runs. Every case below is met. The whole table is printed by the command into build/limit_cases.md.
 
 dcgain at ss with 6 mV added in series with INP, the untrimmed offset's limit (R3):
 
 | Added offset | gain_min | gain_max | OUT at vid = +50 mV (V) | OUT at vid = -50 mV (V) |
 |---|---|---|---|---|
-| +6 mV | 9.9564 | 9.9606 | 1.457 | 0.461 |
-| -6 mV | 9.9565 | 9.9603 | 1.338 | 0.342 |
+| +6 mV | 9.9571 | 9.9632 | 1.456 | 0.460 |
+| -6 mV | 9.9586 | 9.9629 | 1.337 | 0.341 |
 
 emi with vid held at -50, 0 and +50 mV (R17), input-referred shift in uV:
 
 | vid | tt | ss | ff |
 |---|---|---|---|
-| -50 mV | 3.1 | 2.0 | 3.4 |
-| 0 | 3.9 | 2.3 | 4.0 |
-| +50 mV | 0.2 | -72.9 | 2.7 |
+| -50 mV | 6.3 | 5.4 | 11.0 |
+| 0 | 8.2 | 6.7 | 13.6 |
+| +50 mV | 3.7 | -79.8 | 12.6 |
 
-At ss with vid = +50 mV, OUT stands at 1.40 V, only 20 mV under the ripple's trough on the 1.62 V supply, and A2's own shift changes sign (-24 uV against +49 uV at vid = 0), so the input range's edge sets the worst figure. It is still 137 times under the limit.
+At ss with vid = +50 mV, OUT stands at 1.40 V, only 20 mV under the ripple's trough on the 1.62 V supply, and A2's own shift changes sign (-4.0 uV against +81.2 uV at vid = 0), so the input range's edge sets the worst figure. It is still 125 times under the limit.
 
-emi with the bridge (four 5 kOhm arms) fed from the disturbed VDD pin (R12). Each op-amp then sees about half the ripple as common mode at its input, and its own input-referred shift grows to 7 to 12 mV. The macro's figure is what is left of their difference:
+emi with the bridge (four 5 kOhm arms) fed from the disturbed VDD pin (R12, R19, R25). Each op-amp then sees about half the ripple as common mode at its input. With the pair dummies off the tails, each op-amp's own shift stays under 1.3 mV, and the macro's figure no longer rests on their cancellation:
 
 | Corner | A1 shift (mV) | A2 shift (mV) | Macro shift (mV) | Macro, step halved | Macro at 100 mV peak | Macro at reltol 1e-7 |
 |---|---|---|---|---|---|---|
-| tt | 9.429 | 9.182 | -0.247 | -0.248 (+0.3 %) | -0.0120 (26.3 dB below) | -0.245 |
-| ss | 12.11 | 11.44 | -0.671 | -0.670 (-0.2 %) | -0.107 (16.0 dB below) | -0.669 |
-| ff | 7.147 | 7.191 | 0.0436 | 0.0399 (-8.5 %) | 0.0318 (2.7 dB below) | 0.0444 |
+| tt | 0.877 | 0.171 | -0.706 | -0.707 (+0.2 %) | -0.199 (11.0 dB below) | -0.708 |
+| ss | 1.299 | 0.692 | -0.607 | -0.608 (+0.1 %) | -0.179 (10.6 dB below) | -0.608 |
+| ff | 0.563 | -0.200 | -0.763 | -0.764 (+0.1 %) | -0.209 (11.3 dB below) | -0.764 |
 
-Under 20 fixed-seed mismatch samples at tt, the macro's shift spans -0.490 to +0.137 mV (sigma 0.168 mV), with A1's own shift 9.24 to 9.68 mV and A2's 9.05 to 9.40 mV. The worst, -0.49 mV, is 20 times under the limit.
+Measurability in this setting (R7): every figure moves by at most 1 % when the step is halved (A2's at tt, the smallest), From the sign-off tolerance to reltol = 1e-7 the macro's and A1's figures move by at most 0.3 % and A2's by at most 1.3 % (tt); at reltol = 1e-7 halving the step changes no printed digit. A1's shift falls 11.8 to 11.9 dB at half the peak, the square law. The macro's falls 10.6 to 11.3 dB, and A2's, the smallest term, 9.6 to 17.4 dB, because its higher-order terms are not small beside it. The figures are resolved at the sign-off tolerance.
 
-Measurability in this setting (R7): each op-amp's shift moves by at most 0.2 % when the step is halved and falls 11.5 to 12.4 dB at half the peak, so it is resolved and follows the square of the amplitude. The macro's figure is a 0.6 to 5.5 % residue of those terms and does not follow the square law (2.7 to 26 dB below at half the peak, because the two op-amps' higher-order terms differ). At the sign-off tolerance, halving the step moves it by 0.3 % at tt and ss but by 8.5 % at ff, where it is smallest (44 uV). At reltol = 1e-7 (`--at emi_reltol=1e-7`), halving the step changes no printed digit at any corner, and the figures lie within 2 % of those at the sign-off tolerance at 200 mV, and within 4 % at 100 mV. The residue is resolved at the tighter tolerance, and the sign-off tolerance is within 10 % of it at 200 mV.
+Under 20 fixed-seed mismatch samples at tt, the macro's shift spans -0.890 to -0.422 mV (sigma 0.140 mV), with A1's own shift 0.644 to 0.976 mV and A2's -0.030 to 0.445 mV. The sign-off row emi_bridge_mismatch runs 20 samples at ss.
 
 wake at ss over the input step, time from PD release until OUT stays within 1 % of its step (R18):
 
 | vstep (mV) | -50 | -37.5 | -25 | -12.5 | +12.5 | +25 | +37.5 | +50 |
 |---|---|---|---|---|---|---|---|---|
-| t_wake (us) | 4.94 | 4.58 | 3.57 | 5.07 | 5.56 | 5.31 | 5.22 | 5.52 |
+| t_wake (us) | 7.78 | 7.70 | 7.73 | 7.98 | 7.35 | 6.59 | 6.07 | 5.74 |
 
-The worst is 5.56 us at +12.5 mV, where the 1 % band is narrowest, 14 us inside the limit.
+The worst is 7.98 us at -12.5 mV, 12 us inside the limit. A2's n1 reaches its level 3.4 to 4.6 us after release, later for negative steps, against 2.8 to 2.9 us for A1's.
 
-loop with and without C1 and the lead capacitor across R2 (R1, R13), on copies of rnet written by design/limit/variants.py, A1's margin in degrees:
+loop with and without C1 and the lead capacitor across R2 (R1, R13, R27), on copies of rnet written by design/limit/variants.py, A1's margin in degrees:
 
 | C1 | Lead capacitor | tt | ss | ff |
 |---|---|---|---|---|
-| 9.6 pF | 1.0 pF | 69.2 | 72.7 | 65.3 |
-| 9.6 pF | none | 58.0 | 62.4 | 53.6 |
-| none | 1.0 pF | 45.0 | 50.4 | 41.2 |
-| none | none | 18.6 | 24.8 | 14.2 |
+| 9.6 pF | 1.0 pF | 69.1 | 71.4 | 66.1 |
+| 9.6 pF | none | 43.5 | 47.1 | 40.0 |
+| none | 1.0 pF | 56.5 | 64.4 | 49.7 |
+| none | none | 11.6 | 18.3 | 6.7 |
 
-With the op-amps extracted, C1 alone leaves A1 at 53.6 degrees at ff, under the 55 degree row, so both C1 and the lead capacitor are needed. A2 keeps 94.3 to 97.2 degrees in every case.
+With the nine-unit R2 the lead capacitor matters more than C1: without it A1 has 40.0 degrees at ff, and without C1 49.7. Both are needed. A2 keeps 78.8 to 80.4 degrees in every case.
 
 ## Headroom at the ripple trough
 
-`make headroom` runs design/headroom.sp: the whole macro at ss, -40 C, with VDD = 1.42 V DC and both inputs at 0.81 V, settled by a 40 us transient, and prints vds - vdsat of every MOSFET. Devices that work as switches, logic, capacitors or start-up aids sit in triode or off by design; their margin is printed with their role and not judged.
+`make headroom` runs design/headroom.sp: the whole macro at ss, -40 C, with VDD = 1.42 V DC and both inputs at 0.81 V, settled by a 40 us transient, and prints vds - vdsat of every MOSFET. Devices that work as switches, logic, capacitors or start-up aids sit in triode or off by design; their margin is printed with their role and not judged. The run is on the schematic of every block (2026-12-24, commit 50c937d, with the overload clamp and A2's cell with B = 7).
 
-Result: 106 MOSFETs, 49 judged, none below 50 mV. The least margin is 158 mV, in the feedforward tail (XM13) of both op-amps, then 194 mV in the main tails (XM5). The judged rows with the least margin:
+Result: 108 MOSFETs, 49 judged, none below 50 mV. The least margin is 158 mV, in the feedforward tail (XM13) of both op-amps, then 194 mV in the main tails (XM5). The judged rows with the least margin:
 
 | Device | vds (V) | vdsat (V) | vgs (V) | id (uA) | vds - vdsat (mV) |
 |---|---|---|---|---|---|
@@ -109,16 +134,30 @@ Result: 106 MOSFETs, 49 judged, none below 50 mV. The least margin is 158 mV, in
 | xa1.xm13 | 0.235 | 0.077 | 0.691 | 14.879 | 158 |
 | xa2.xm5 | 0.265 | 0.071 | 0.691 | 1.344 | 194 |
 | xa1.xm5 | 0.265 | 0.071 | 0.691 | 1.344 | 194 |
-| xa1.xm2 | 0.379 | 0.048 | 0.546 | 0.673 | 331 |
+| xa1.xm2 | 0.379 | 0.048 | 0.546 | 0.672 | 331 |
 | xa2.xm2 | 0.379 | 0.048 | 0.546 | 0.672 | 331 |
-| xa2.xm1 | 0.426 | 0.047 | 0.545 | 0.672 | 379 |
-| xa1.xm1 | 0.433 | 0.047 | 0.545 | 0.672 | 385 |
-| xa1.xm12 | 0.450 | 0.040 | 0.575 | 7.477 | 410 |
-| xa2.xm12 | 0.450 | 0.040 | 0.575 | 7.473 | 410 |
-| xa2.xm11 | 0.451 | 0.040 | 0.575 | 7.406 | 411 |
-| xa1.xm11 | 0.451 | 0.040 | 0.575 | 7.402 | 411 |
+| xa2.xm1 | 0.417 | 0.047 | 0.545 | 0.672 | 370 |
+| xa1.xm1 | 0.431 | 0.047 | 0.545 | 0.672 | 384 |
+| xa1.xm12 | 0.450 | 0.040 | 0.575 | 7.475 | 410 |
+| xa2.xm12 | 0.450 | 0.040 | 0.575 | 7.465 | 410 |
+| xa2.xm11 | 0.451 | 0.040 | 0.575 | 7.414 | 411 |
+| xa1.xm11 | 0.451 | 0.040 | 0.575 | 7.404 | 411 |
 
-The whole table is printed by the command.
+The whole table is printed by the command. The cascode attempt's headroom at 1.42 and 1.98 V is in the section CMRR attempts.
+
+## CMRR attempts
+
+The cmrr stretch row asks for 80 dB in every one of 50 mismatch samples at tt. The product, with the op-amps extracted and nine 20 kOhm units a resistor, gives 64.84 to 73.80 dB (`signoff sim signoff/leeshift.toml cmrr --corner tt`, 2026-12-24, commit 4d3cef6). Three attempts were run on the schematic, each split into its resistor, op-amp and systematic parts by copies of the blocks with `.param MC_MM_SWITCH=0` inside their subcircuits (design/cmrr/run.sh, 2026-12-24, commit 50c937d, the copies with the adopted 40/1 clamp; sigma of cm_ppm, the signed common-mode error):
+
+| Attempt | Worst of 50 (dB) | Resistors alone, sigma (ppm) | Op-amps alone, sigma (ppm) | Systematic (ppm) |
+|---|---|---|---|---|
+| 1, every resistor nine 20 kOhm units (R2 and R3 three by three) | 65.2 | 61.7 | 47.8 | 365 |
+| 2, 1 with an NMOS cascode on each main pair's drains, its gate a diode above the feedforward tail | 71.7 | 63.3 | 37.8 | 122 |
+| 3, 2 with every unit twice the area | 72.8 | 44.6 | 37.8 | 122 |
+
+Attempt 1 is the product. The systematic part is the REF source's 56 ppm (100 Ohm against R1 = 180 kOhm, times 0.1) and the op-amps' input errors per volt of common mode, which follow A1's first-stage gain: 308 ppm without the cascode and 67 ppm with it. 122 ppm alone caps the row at 78.3 dB, and the random part of attempt 3 (50 ppm sigma) adds about 2.1 sigma in the worst of 50. The best figure is 72.8 dB, so the row stays missed and listed in signoff/pending. Reaching 80 dB takes a systematic part near zero and a random sigma near 30 ppm, which we expect from a trim rather than from more area (about six times the unit area for the resistors alone, with the op-amps' 38 ppm left) or gain. The cascode was not adopted, because it does not reach the row without a trim.
+
+The cascode's headroom was checked before it was run, with design/headroom.py on the variant cells (the copies then carried the earlier 144/0.5 clamp): at ss, -40 C and ff, 85 C, at 1.42 V with the inputs at 0.81 V and at 1.98 V with the inputs at 0.99 and 1.09 V, the pair keeps at least 110 mV, the cascode devices 182 mV and the cascode bias source 95 mV (at ff, 85 C, 1.42 V). The table and the command are in design/cmrr/README.md. Earlier runs of the same attempts, before the clamp was resized, gave 63.7, 68.8 and 69.6 dB with the 144/0.5 clamp and 65.4, 71.0 and 72.1 dB with no clamp.
 
 ## EMI measurability
 
@@ -156,3 +195,5 @@ The whole sign-off run (`signoff run signoff/leeshift.toml`, all corners, mismat
 With both op-amps extracted, CI on a fresh clone of commit f4e946e (`bash .ci/run` with an empty HOME, 8 cores) took 149 s of wall time: building the venv and the layout, 203 pytest tests, the whole sign-off run of signoff/leeshift.toml (SIGNOFF OPEN, spec 106 s) and of signoff/ncff_opamp.toml (SIGNOFF PASS). CI aims at 30 minutes.
 
 With the model bench added, CI on a fresh clone of commit dc2114f (`bash .ci/run` with an empty HOME, 8 cores) took 201 s: 320 pytest tests, the sign-off run of signoff/leeshift.toml (SIGNOFF PASS, spec 149 s, both planted circuit faults caught in 7 s) and of signoff/ncff_opamp.toml (SIGNOFF PASS).
+
+With the bridge, EMIRR and overload benches, A2's own cell and the dummy fault added, CI on a fresh clone of commit b60b497 (`bash .ci/run` with an empty HOME, 8 cores) took 627 s: 380 pytest tests, the sign-off run of signoff/leeshift.toml (SIGNOFF PASS, spec 444 s, all four planted faults caught in 131 s) and of signoff/ncff_opamp.toml (SIGNOFF PASS), within the 30 minutes that CI aims at. The clean-clone run before it, at commit 19fecf0, took 732 s and differed only in the startup bench's figure at ss (Design failures, section Start-up time read long from integration ringing).

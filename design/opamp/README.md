@@ -75,7 +75,7 @@ All decks run in the macro's connection (macro_harness.inc): both op-amps, the u
 
 ## Results
 
-Schematic simulations with IBIAS = 2.5 uA at every corner. Supply current is for both op-amps with their 2.5 uA bias inputs.
+Schematic simulations with IBIAS = 2.5 uA at every corner, made while the op-amp was first sized: the harness then held the first cut's 10 kOhm array, B = 4 in both op-amps and no overload clamp. They were not repeated on today's cells; the figures of the op-amps as they are now, extracted and in the macro, are in the datasheet and the Verification notes. Supply current is for both op-amps with their 2.5 uA bias inputs.
 
 | Figure | tt | ss | ff | Deck and settings |
 |---|---|---|---|---|
@@ -96,6 +96,9 @@ At ss with VDD = 1.42 V and the inputs at 0.81 V, the smallest margin is 141 mV 
 With IBIAS at 70 % and 130 % of nominal, A1's margin at C1 = 9 pF spans 53.4 to 68.9 deg and A2's open-loop gain at OUT = 0.9 V spans 65.8 to 74.0 dB over ss and ff.
 
 ## Open points
+
+These were written with the results above, on the first cut.
+
 
 - A1 needs C1 of about 10 pF for 60 deg at ss (9 pF gives 57.9 deg). With the 4 pF in the resistor array it has 44 to 47 deg. The macro took C1 = 9.6 pF and a 1.0 pF lead capacitor across R2, which gives back what the input pair's gate capacitance at FB1 costs (Design failures, section A1 margin at ff and -40 C).
 - A2's open-loop gain falls below 66 dB at ff with OUT = 0.4 V (62.9 dB) and at ss with OUT = 1.46 V (64.3 dB). A1's gain into 9 kOhm is 55 to 62 dB.
