@@ -8,6 +8,15 @@ IDD_DRIFT = 0.05
 STARTUP_SHARE = 0.01
 
 
+def check_supply_drift(idd_base, idd_end, under):
+    """Refuse a run whose mean VDD current moved by more than IDD_DRIFT under the wave."""
+    if abs(idd_end - idd_base) > IDD_DRIFT * idd_base:
+        raise MeasureError(
+            f"VDD current moved from {idd_base * 1e6:.4g} uA to {idd_end * 1e6:.4g} uA under {under}, "
+            f"more than {IDD_DRIFT:.0%}"
+        )
+
+
 def measure(argv=None):
     parser = cli.parser("emi", "DC shift under a VDD interferer, averaged over whole interferer periods.")
     parser.add_argument("--freq", default="13.56meg", help="interferer frequency, Hz (default 13.56meg)")
@@ -42,11 +51,7 @@ def measure(argv=None):
 
     # checks
     check_alive(idd_base, corner, "baseline window")
-    if abs(idd_end - idd_base) > IDD_DRIFT * idd_base:
-        raise MeasureError(
-            f"VDD current moved from {idd_base * 1e6:.4g} uA to {idd_end * 1e6:.4g} uA under the interferer, "
-            f"more than {IDD_DRIFT:.0%}"
-        )
+    check_supply_drift(idd_base, idd_end, "the interferer")
     if abs(isu_end) >= STARTUP_SHARE * idd_end:
         raise MeasureError(
             f"start-up branch carries {isu_end * 1e6:.4g} uA in the end window, "

@@ -2,7 +2,7 @@ import math
 
 from measure import cli
 from measure.design import GAIN, check_alive
-from measure.emi import IDD_DRIFT
+from measure.emi import check_supply_drift
 from measure.waveform import (MeasureError, fundamental_amplitude, parse_window,
                               read_waveform, whole_periods, window_mean)
 
@@ -45,11 +45,7 @@ def measure(argv=None):
 
     # checks
     check_alive(idd_base, corner, "baseline window")
-    if abs(idd_end - idd_base) > IDD_DRIFT * idd_base:
-        raise MeasureError(
-            f"VDD current moved from {idd_base * 1e6:.4g} uA to {idd_end * 1e6:.4g} uA under the wave, "
-            f"more than {IDD_DRIFT:.0%}"
-        )
+    check_supply_drift(idd_base, idd_end, "the wave")
     if abs(pin_peak - peak) > PEAK_TOLERANCE * peak:
         raise MeasureError(
             f"INP sees {pin_peak * 1e3:.4g} mV peak in the end window, not within {PEAK_TOLERANCE:.0%} "

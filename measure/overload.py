@@ -1,9 +1,8 @@
 from measure import cli
-from measure.design import GAIN, check_alive
-from measure.settle import final_value, settle_time
+from measure.design import GAIN
+from measure.settle import check_final_output, settle_time
 from measure.waveform import MeasureError, parse_window, read_waveform
 
-FINAL_LIMIT = 0.05    # allowed distance of OUT from REF + 10 vid, V
 BAND_SHARE = 0.01
 
 
@@ -25,16 +24,9 @@ def measure(argv=None):
     wave = read_waveform(folder / "overload.dat", ["out", "ref", "idd"])
     t = wave["time"]
 
-    # liveness
-    check_alive(final_value(t, wave["idd"], length, release), corner)
+    # liveness and final level
     target = GAIN * vid
-    out_final = final_value(t, wave["out"], length, release)
-    ref_final = final_value(t, wave["ref"], length, release)
-    if abs(out_final - ref_final - target) >= FINAL_LIMIT:
-        raise MeasureError(
-            f"final OUT - REF is {1e3 * (out_final - ref_final):.4g} mV, not within "
-            f"{1e3 * FINAL_LIMIT:g} mV of 10 vid = {1e3 * target:.4g} mV"
-        )
+    out_final = check_final_output(wave, length, release, target, corner, "10 vid")
 
     # The overload must have moved OUT out of its band, or the recovery time means nothing.
     band = BAND_SHARE * abs(target)

@@ -1,6 +1,9 @@
 import numpy as np
 
+from measure.design import check_alive
 from measure.waveform import MeasureError, window_mean
+
+FINAL_LIMIT = 0.05    # allowed distance of the final OUT - REF from its target, V
 
 
 def final_window(t, final_window_length, start):
@@ -20,6 +23,20 @@ def final_window(t, final_window_length, start):
 def final_value(t, y, final_window_length, start):
     begin, end = final_window(t, final_window_length, start)
     return window_mean(t, y, begin, end)
+
+
+def check_final_output(wave, final_window_length, start, target, corner, label):
+    """Refuse a dead macro, or one whose final OUT - REF is not target; label names target in the message."""
+    t = wave["time"]
+    check_alive(final_value(t, wave["idd"], final_window_length, start), corner)
+    out_final = final_value(t, wave["out"], final_window_length, start)
+    ref_final = final_value(t, wave["ref"], final_window_length, start)
+    if abs(out_final - ref_final - target) >= FINAL_LIMIT:
+        raise MeasureError(
+            f"final OUT - REF is {1e3 * (out_final - ref_final):.4g} mV, not within "
+            f"{1e3 * FINAL_LIMIT:g} mV of {label} = {1e3 * target:.4g} mV"
+        )
+    return out_final
 
 
 def _crossing(t, y, index, level):

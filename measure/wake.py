@@ -1,9 +1,8 @@
 from measure import cli
-from measure.design import GAIN, check_alive
-from measure.settle import final_value, first_entry, settle_time
+from measure.design import GAIN
+from measure.settle import check_final_output, final_value, first_entry, settle_time
 from measure.waveform import MeasureError, read_waveform
 
-FINAL_LIMIT = 0.05    # allowed distance of OUT from REF + 10 vstep, V
 N1_BAND = 0.02
 
 
@@ -25,16 +24,9 @@ def measure(argv=None):
     wave = read_waveform(folder / "wake.dat", ["out", "ref", "idd"], optional=["n1_a1", "n1_a2"])
     t = wave["time"]
 
-    # liveness
-    check_alive(final_value(t, wave["idd"], length, release), corner)
+    # liveness and final level
     target = GAIN * vstep
-    out_final = final_value(t, wave["out"], length, release)
-    ref_final = final_value(t, wave["ref"], length, release)
-    if abs(out_final - ref_final - target) >= FINAL_LIMIT:
-        raise MeasureError(
-            f"final OUT - REF is {1e3 * (out_final - ref_final):.4g} mV, not within "
-            f"{1e3 * FINAL_LIMIT:g} mV of 10 vstep = {1e3 * target:.4g} mV"
-        )
+    check_final_output(wave, length, release, target, corner, "10 vstep")
 
     # settling
     delay, _ = settle_time(t, wave["out"], release, 0.01 * abs(target), length, "OUT")
