@@ -21,17 +21,23 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # LAYOUT
+LEAVES := ncff_opamp ncff_opamp_b7 rnet bias out_hold
+
 .PHONY: layout
-layout: build/gds/ncff_opamp.gds build/gds/ncff_opamp_b7.gds
+layout: $(LEAVES:%=build/gds/%.gds)
 
 # A1 and A2 differ only in the feedforward output ratio B, the script's second argument
-build/gds/ncff_opamp.gds: layout/ncff_opamp.py
+build/gds/ncff_opamp.gds: layout/ncff_opamp.py layout/devices.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/ncff_opamp.py $@ 4
 
-build/gds/ncff_opamp_b7.gds: layout/ncff_opamp.py
+build/gds/ncff_opamp_b7.gds: layout/ncff_opamp.py layout/devices.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/ncff_opamp.py $@ 7
+
+build/gds/%.gds: layout/%.py layout/devices.py
+	@mkdir -p $(@D)
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 .PHONY: layout-png
 layout-png: doc/ncff_opamp_layout.png doc/ncff_opamp_b7_layout.png

@@ -1,41 +1,13 @@
 import sys
 from dataclasses import dataclass, field
 
-import klayout.db as db
-
-GRID = 0.005
-
-# LAYERS (kit's KLayout layer map)
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-CAPM = (89, 44)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
-MET3_LABEL = (70, 5)
-MET3_PIN = (70, 16)
+from devices import (
+    CLEAR, CUT, GATE_CUT, MET1, MET2, MET3, MET4, NWELL, RING, VIA1, VIA2, VIA3,
+    Canvas, Fingers, Stub, alternate, draw_bar, draw_fingers, draw_ring, mim_plate, snap,
+)
 
 # DIMENSIONS in um
-CUT = 0.17          # licon and mcon
-SD = 0.36           # source or drain stripe between two gates
-GATE_CUT = 0.35     # diffusion edge to the gate licon
-CLEAR = 0.5         # devices to the inside of their guard ring
-RING = 0.45         # tap ring width
 GAP = 1.2           # between guard rings
-STUB = 0.26         # met1 drop from a terminal to its track
 TRACK = 0.3         # met2 track
 PITCH = 0.5         # met2 track pitch
 RISER = 0.4         # met3 riser, one a net
@@ -44,45 +16,8 @@ BAND_GAP = 1.5
 WELL = 0.4          # nwell beyond the n-tap rings
 DUMMY_GAP = 0.3     # broken diffusion beside a pair dummy
 
+
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "IBIAS", "PD", "PDB"]
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-class Canvas:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.cell = self.layout.create_cell(name)
-
-    def box(self, layer, x1, y1, x2, y2):
-        x1, x2 = sorted((snap(x1), snap(x2)))
-        y1, y2 = sorted((snap(y1), snap(y2)))
-        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x1, y1, x2, y2))
-
-    def square(self, layer, x, y, size):
-        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def label(self, text, x, y):
-        self.square(MET3_PIN, x, y, 0.3)
-        self.cell.shapes(self.layout.layer(*MET3_LABEL)).insert(db.DText(text, snap(x), snap(y)))
-
-
-# DEVICES
-@dataclass
-class Fingers:
-    kind: str     # nfet, nfet_lvt, pfet or pfet_lvt
-    l: float
-    w: float
-    gates: list
-    nodes: list
-    spacing: float = 2 * CLEAR   # to the next array in the row
-
-    @property
-    def width(self):
-        return len(self.gates) * self.l + (len(self.gates) + 1) * SD
 
 
 @dataclass
@@ -97,19 +32,6 @@ class Module:
 
     def depth(self, row):
         return max((f.w for f in getattr(self, row)), default=0) + CLEAR + RING
-
-
-@dataclass
-class Stub:
-    x: float
-    y: float
-    net: str
-    channel: tuple
-    width: float = STUB
-
-
-def alternate(first, second, gates):
-    return [first if k % 2 == 0 else second for k in range(gates + 1)]
 
 
 def quad(kind, l, w, pair, tail, drains):
@@ -134,90 +56,6 @@ def mirror_row(kind, l, w, order, supply):
         gates += [gate, gate]
         nodes += [drain, supply]
     return Fingers(kind, l, w, gates + [supply], nodes + [supply])
-
-
-def draw_fingers(canvas, f, x, anchor, sign, band, row, stubs):
-    """One diffusion with gates across it. Local y is 0 on the gate side, -w on the far side."""
-    Y = lambda y: anchor + sign * y
-    right = x + f.width
-    canvas.box(DIFF, x, Y(-f.w), right, Y(0))
-    # across a broken diffusion the implant runs on to the next array, which is closer than the implant spacing
-    reach = f.spacing if f.spacing < 2 * CLEAR else 0.125
-    canvas.box(NSDM if f.kind[0] == "n" else PSDM, x - 0.125, Y(-f.w - 0.125), right + reach, Y(0.125))
-    if f.kind.endswith("lvt"):
-        canvas.box(LVTN, x - 0.18, Y(-f.w - 0.18), right + 0.18, Y(0.18))
-
-    # SOURCE AND DRAIN
-    cuts = int((f.w - 0.12 - CUT) / 0.34 + 1e-9) + 1
-    span = (cuts - 1) * 0.34 + CUT
-    low = snap(-f.w + (f.w - span) / 2)
-    li_low, li_high = low - 0.08, low + span + 0.08
-    contacts = int((li_high - li_low - CUT) / 0.36 + 1e-9) + 1
-    contact_span = (contacts - 1) * 0.36 + CUT
-    contact_low = snap(li_low + (li_high - li_low - contact_span) / 2)
-    for k, net in enumerate(f.nodes):
-        cx = x + SD / 2 + k * (f.l + SD)
-        for i in range(cuts):
-            canvas.box(LICON, cx - CUT / 2, Y(low + i * 0.34), cx + CUT / 2, Y(low + i * 0.34 + CUT))
-        canvas.box(LI, cx - CUT / 2, Y(li_low), cx + CUT / 2, Y(li_high))
-        for i in range(contacts):
-            canvas.box(MCON, cx - CUT / 2, Y(contact_low + i * 0.36), cx + CUT / 2, Y(contact_low + i * 0.36 + CUT))
-        stubs.append(Stub(cx, Y(contact_low + contact_span + 0.06), net, (band, "sd" + row)))
-
-    # GATES
-    for k, net in enumerate(f.gates):
-        gx = x + SD + k * (f.l + SD)
-        gc = gx + f.l / 2
-        canvas.box(POLY, gx, Y(-f.w - 0.13), gx + f.l, Y(GATE_CUT + CUT + 0.08))
-        if f.l < CUT + 0.1:
-            canvas.box(POLY, gc - 0.135, Y(GATE_CUT - 0.08), gc + 0.135, Y(GATE_CUT + CUT + 0.08))
-        canvas.box(LICON, gc - CUT / 2, Y(GATE_CUT), gc + CUT / 2, Y(GATE_CUT + CUT))
-        canvas.box(LI, gc - CUT / 2, Y(GATE_CUT - 0.08), gc + CUT / 2, Y(GATE_CUT + CUT + 0.08))
-        canvas.box(MCON, gc - CUT / 2, Y(GATE_CUT), gc + CUT / 2, Y(GATE_CUT + CUT))
-        stubs.append(Stub(gc, Y(GATE_CUT - 0.06), net, (band, "g" + row)))
-    first = x + SD + f.l / 2
-    last = first + (len(f.gates) - 1) * (f.l + SD)
-    canvas.box(NPC, first - 0.185, Y(GATE_CUT - 0.1), last + 0.185, Y(GATE_CUT + CUT + 0.1))
-
-
-def draw_ring(canvas, x1, y1, x2, y2, polarity, tie, channel, stubs):
-    """Tap ring around a module. Only its sides carry met1, so the terminal drops can cross its top and bottom on li."""
-    ox1, oy1, ox2, oy2 = x1 - RING, y1 - RING, x2 + RING, y2 + RING
-    sides = [(ox1, oy1, ox2, y1), (ox1, y2, ox2, oy2), (ox1, y1, x1, y2), (x2, y1, ox2, y2)]
-    implant = PSDM if polarity == "n" else NSDM
-    for sx1, sy1, sx2, sy2 in sides:
-        canvas.box(TAP, sx1, sy1, sx2, sy2)
-        canvas.box(LI, sx1, sy1, sx2, sy2)
-    canvas.box(implant, ox1 - 0.125, oy1 - 0.125, ox2 + 0.125, y1 + 0.125)
-    canvas.box(implant, ox1 - 0.125, y2 - 0.125, ox2 + 0.125, oy2 + 0.125)
-    canvas.box(implant, ox1 - 0.125, y1 - 0.125, x1 + 0.125, y2 + 0.125)
-    canvas.box(implant, x2 - 0.125, y1 - 0.125, ox2 + 0.125, y2 + 0.125)
-
-    # licons all round, mcons on the sides only
-    for cy in (oy1 + RING / 2, y2 + RING / 2):
-        count = int((ox2 - ox1 - 0.4) / 0.5)
-        start = snap((ox1 + ox2) / 2 - (count - 1) * 0.25)
-        for i in range(count):
-            canvas.square(LICON, start + i * 0.5, cy, CUT)
-    count = int((y2 - y1 - 0.2) / 0.5)
-    start = snap((y1 + y2) / 2 - (count - 1) * 0.25)
-    for cx in (ox1 + RING / 2, x2 + RING / 2):
-        for i in range(count):
-            canvas.square(LICON, cx, start + i * 0.5, CUT)
-            canvas.square(MCON, cx, start + i * 0.5, CUT)
-        canvas.box(MET1, cx - RING / 2, oy1, cx + RING / 2, oy2)
-        stubs.append(Stub(cx, oy1 if channel[1] == "sda" else oy2, tie, channel, RING))
-
-
-def draw_bar(canvas, x1, x2, y, polarity):
-    """Tap across a two-row module between its gate tracks, which keeps both rows within the latch-up distance."""
-    canvas.box(TAP, x1, y - RING / 2, x2, y + RING / 2)
-    canvas.box(LI, x1, y - RING / 2, x2, y + RING / 2)
-    canvas.box(PSDM if polarity == "n" else NSDM, x1, y - RING / 2 - 0.125, x2, y + RING / 2 + 0.125)
-    count = int((x2 - x1 - 0.4) / 0.5)
-    start = snap((x1 + x2) / 2 - (count - 1) * 0.25)
-    for i in range(count):
-        canvas.square(LICON, start + i * 0.5, y, CUT)
 
 
 # FLOORPLAN
@@ -403,13 +241,7 @@ def draw_cn1(canvas, x, y, riser_x, reach, bottom, top):
     for i in range(3):
         px = x + PLATE_MARGIN + i * (PLATE + PLATE_GAP)
         py = y + PLATE_MARGIN
-        canvas.box(CAPM, px, py, px + PLATE, py + PLATE)
-        canvas.box(MET4, px + 0.3, py + 0.3, px + PLATE - 0.3, py + PLATE - 0.3)
-        count = 11
-        step = (PLATE - 2.0) / (count - 1)
-        for row in range(count):
-            for col in range(count):
-                canvas.square(VIA3, px + 1.0 + col * step, py + 1.0 + row * step, 0.2)
+        mim_plate(canvas, px, py, PLATE, count=11)
         if i:
             canvas.box(MET4, px - PLATE_GAP - 0.3, py + PLATE / 2 - 1.0, px + 0.3, py + PLATE / 2 + 1.0)
 
