@@ -1,5 +1,5 @@
 * Standard bench conditions around the macro. The deck places the macro and drives vdd_feed, inp_src, inn_src and pd_src.
-.include cells/leeshift.spice
+.include benches/top_wire_loads.spice
 
 * VDD ammeter, in the macro's pin alone
 Vamm vdd_feed vdd_pin 0

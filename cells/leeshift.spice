@@ -11,13 +11,4 @@ Xa2 VDD VSS INP fb2 OUT ib2 pd_buf pdb_buf ncff_opamp_b7
 Xrnet REF fb1 v1 fb2 OUT VSS rnet
 Xhold VDD VSS OUT REF pd_buf pdb_buf out_hold
 
-* WIRE LOAD ESTIMATES
-Cw_fb1 fb1 VSS 5f   $ estimate
-Cw_fb2 fb2 VSS 5f   $ estimate
-Cw_v1 v1 VSS 10f    $ estimate
-Cw_ib1 ib1 VSS 5f   $ estimate
-Cw_ib2 ib2 VSS 5f   $ estimate
-Cw_pd pd_buf VSS 10f    $ estimate
-Cw_pdb pdb_buf VSS 10f  $ estimate
-
 .ends leeshift

@@ -19,11 +19,15 @@ def elements(lines, rename):
     return found
 
 
-def top_level():
-    text = (ROOT / "cells" / "leeshift.spice").read_text().splitlines()
+def top_level(path=ROOT / "benches" / "top_wire_loads.spice"):
+    text = path.read_text().splitlines()
     body = text[text.index(next(line for line in text if line.lower().startswith(".subckt leeshift"))) + 1:]
     body = body[:next(index for index, line in enumerate(body) if line.lower().startswith(".ends"))]
     return elements(body, PINS)
+
+
+def wire_loads(found):
+    return {element for element in found if element[0].startswith("cw_")}
 
 
 def loop_replica():
@@ -41,3 +45,20 @@ def test_replica_check_sees_a_difference():
     replica = loop_replica()
     assert ("cw_v1", "v1", "0", "10f") in replica
     assert replica - {("cw_v1", "v1", "0", "10f")} != top_level()
+
+
+def test_estimated_copy_equals_drawn_top_level():
+    # the drawn top cell's schematic holds no wire loads, the benches' copy holds them and nothing else besides
+    drawn = top_level(ROOT / "cells" / "leeshift.spice")
+    estimated = top_level()
+    assert not wire_loads(drawn)
+    assert wire_loads(estimated)
+    assert estimated - wire_loads(estimated) == drawn
+
+
+def test_copy_check_sees_a_swapped_port(tmp_path):
+    text = (ROOT / "benches" / "top_wire_loads.spice").read_text()
+    swapped = tmp_path / "swapped.spice"
+    swapped.write_text(text.replace("Xa1 VDD VSS INN fb1 v1", "Xa1 VDD VSS fb1 INN v1"))
+    estimated = top_level(swapped)
+    assert estimated - wire_loads(estimated) != top_level(ROOT / "cells" / "leeshift.spice")
