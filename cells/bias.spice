@@ -52,12 +52,4 @@ XMCS sense PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=
 * pgate must follow VDD at 13.56 MHz, so its capacitance returns to VDD.
 XCP VDD pgate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.7 pF in inversion
 
-* WIRE LOAD ESTIMATES
-Cw_pgate pgate VSS 5f   $ estimate
-Cw_ngate ngate VSS 5f   $ estimate
-Cw_source source VSS 3f $ estimate
-Cw_sense sense VSS 2f   $ estimate
-Cw_su_a su_a VSS 2f     $ estimate
-Cw_su_b su_b VSS 2f     $ estimate
-
 .ends bias

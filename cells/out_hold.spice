@@ -5,7 +5,4 @@
 XMN OUT PD REF VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP OUT PDB REF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* WIRE LOAD ESTIMATES
-Cw_out OUT VSS 2f   $ estimate
-
 .ends out_hold

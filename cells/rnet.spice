@@ -64,29 +64,4 @@ XC1D V1 VSS sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
 XC1E V1 VSS sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
 XC1F V1 VSS sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
 
-* WIRE LOAD ESTIMATES
-CWFB1 FB1 VSS 5f  $ estimated strap to the A1 input pair
-CWV1  V1  VSS 5f  $ estimated A1 output route and C1 plates
-CWFB2 FB2 VSS 5f  $ estimated strap to the A2 input pair
-CWR11 r1_1 VSS 2f $ estimated unit-to-unit strap
-CWR12 r1_2 VSS 2f $ estimated unit-to-unit strap
-CWR13 r1_3 VSS 2f $ estimated unit-to-unit strap
-CWR14 r1_4 VSS 2f $ estimated unit-to-unit strap
-CWR15 r1_5 VSS 2f $ estimated unit-to-unit strap
-CWR16 r1_6 VSS 2f $ estimated unit-to-unit strap
-CWR17 r1_7 VSS 2f $ estimated unit-to-unit strap
-CWR18 r1_8 VSS 2f $ estimated unit-to-unit strap
-CWR41 r4_1 VSS 2f $ estimated unit-to-unit strap
-CWR42 r4_2 VSS 2f $ estimated unit-to-unit strap
-CWR43 r4_3 VSS 2f $ estimated unit-to-unit strap
-CWR44 r4_4 VSS 2f $ estimated unit-to-unit strap
-CWR45 r4_5 VSS 2f $ estimated unit-to-unit strap
-CWR46 r4_6 VSS 2f $ estimated unit-to-unit strap
-CWR47 r4_7 VSS 2f $ estimated unit-to-unit strap
-CWR48 r4_8 VSS 2f $ estimated unit-to-unit strap
-CWR21 r2_1 VSS 4f $ estimated strap joining three units
-CWR22 r2_2 VSS 4f $ estimated strap joining three units
-CWR31 r3_1 VSS 4f $ estimated strap joining three units
-CWR32 r3_2 VSS 4f $ estimated strap joining three units
-
 .ends rnet

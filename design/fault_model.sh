@@ -11,17 +11,16 @@ cd "$(dirname "$0")/.."
 root=$PWD
 NAME=fault-model
 source design/sim_runs.sh
-require signoff/leeshift.toml "$patch_file" build/gds/ncff_opamp.gds build/gds/ncff_opamp_b7.gds
+require signoff/leeshift.toml "$patch_file" build/gds/{ncff_opamp,ncff_opamp_b7,rnet,bias,out_hold}.gds
 command -v patch >/dev/null || { echo "$NAME: patch is not on PATH" >&2; exit 1; }
 rm -rf "$logs"
 mkdir -p "$copy"
 start=$SECONDS
 
-# PATCHED COPY of the working tree, with the drawn op-amp
+# PATCHED COPY of the working tree
+# Its layout is built after the patch, because the slip is in rnet's layout script as well as its schematic.
 git ls-files -z | xargs -0 -I{} cp --parents {} "$copy"/
-mkdir -p "$copy/build/gds"
-cp build/gds/ncff_opamp.gds build/gds/ncff_opamp_b7.gds "$copy/build/gds/"
-(cd "$copy" && patch -s -p1 <"$root/$patch_file")
+(cd "$copy" && patch -s -p1 <"$root/$patch_file" && make -s layout)
 
 # RUNS, the project and its copy side by side
 status=0
@@ -39,7 +38,7 @@ done
 {
     echo "# Model bench with and without the lead_cap_across_r3 fault"
     echo
-    echo "\`make fault-model\` at $(git rev-parse --short HEAD), $(date -u +%F), in $((SECONDS - start)) s. Op-amps extracted."
+    echo "\`make fault-model\` at $(git rev-parse --short HEAD), $(date -u +%F), in $((SECONDS - start)) s. Every block extracted."
     echo
     echo "| Corner | Netlist | model (uV) | transistors (uV) | agreement (dB) | signoff sim |"
     echo "|---|---|---|---|---|---|"

@@ -234,3 +234,43 @@ def _grow(x1, y1, x2, y2, least, *areas):
         width, height = width * scale, height * scale
     width, height = snap(width / 2 + GRID) * 2, snap(height / 2 + GRID) * 2
     return cx - width / 2, cy - height / 2, cx + width / 2, cy + height / 2
+
+
+# POLY RESISTOR
+HEAD = 2.08         # res_high_po head, poly beyond the body
+
+
+def res_high_po(canvas, x, y, w, l):
+    """One res_high_po standing upright, its body (the poly resistor marker) from (x, y) to (x + w, y + l),
+    with the kit's heads of 0.19 x 2.0 um licons. Returns the lower and the upper head's metal1 box.
+    Units closer than 0.6 um need their p+ implant joined by the caller, and the marker implant always does."""
+    x1, y1, x2, y2 = x, y - HEAD, x + w, y + l + HEAD
+    canvas.box(POLY, x1, y1, x2, y2)
+    canvas.box(POLY_RES, x, y, x + w, y + l)
+    canvas.box(PSDM, x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+    canvas.box(NPC, x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+    grow = max(0.2, (1.27 - w) / 2)
+    canvas.box(RPM, x1 - grow, y1 - 0.2, x2 + grow, y2 + 0.2)
+
+    # HEADS
+    centre = x + w / 2
+    slots = int((w - 0.16 + 0.52) / 0.71 + 1e-9)
+    columns = int((w - 0.16 + 0.19) / 0.36 + 1e-9)
+    rows = int((HEAD + 0.08 - 0.16 + 0.19) / 0.36 + 1e-9)
+    heads = []
+    for edge, sign in ((y, -1), (y + l, 1)):
+        outer = edge + sign * HEAD
+        for i in range(slots):
+            sx = centre + (i - (slots - 1) / 2) * 0.71
+            canvas.box(LICON, sx - 0.095, edge, sx + 0.095, edge + sign * 2.0)
+        canvas.box(LI, x1, edge - sign * 0.08, x2, outer)
+        middle = (edge - sign * 0.08 + outer) / 2
+        for i in range(columns):
+            for j in range(rows):
+                canvas.square(MCON, centre + (i - (columns - 1) / 2) * 0.36, middle + (j - (rows - 1) / 2) * 0.36, CUT)
+        half_x = (columns - 1) * 0.18 + CUT / 2 + 0.06
+        half_y = (rows - 1) * 0.18 + CUT / 2 + 0.06
+        head = (snap(centre - half_x), snap(middle - half_y), snap(centre + half_x), snap(middle + half_y))
+        canvas.box(MET1, *head)
+        heads.append(head)
+    return heads

@@ -48,8 +48,9 @@ def _crossing(t, y, index, level):
     return t[index] + fraction * (t[index + 1] - t[index])
 
 
-def settle_time(t, y, start, band, final_window_length, name="signal"):
-    """Time from start until y last leaves the band around its final value, never below 0."""
+def settle_time(t, y, start, band, final_window_length, name="signal", unit="mV", scale=1e3):
+    """Time from start until y last leaves the band around its final value, never below 0. Messages give
+    the band in unit, which is scale times y's own."""
     if not band > 0:
         raise MeasureError(f"settling band {band:g} must be positive")
     final = final_value(t, y, final_window_length, start)
@@ -61,7 +62,7 @@ def settle_time(t, y, start, band, final_window_length, name="signal"):
     if late.any():
         worst = float(np.max(np.abs(error[t >= begin])))
         raise MeasureError(
-            f"{name} never settled: it leaves the {band * 1e3:.3g} mV band by up to {worst * 1e3:.3g} mV "
+            f"{name} never settled: it leaves the {band * scale:.3g} {unit} band by up to {worst * scale:.3g} {unit} "
             f"inside the final window from {begin:.6g} s"
         )
 

@@ -95,15 +95,27 @@ def model_gains(vid, v1, e1, out, e2, unit_ohm):
 # SIMULATIONS
 
 def unit_geometry(text):
-    """Width and length of the res_high_po unit that every resistor in rnet is made of."""
+    """Width and length of the res_high_po unit that every resistor in rnet is made of.
+
+    Magic writes a drawn unit as the kit's fixed-width device (sky130_fd_pr__res_high_po_2p85) with no w and
+    l=174.35001, and keeps the end dummies, whose two heads are both on VSS. The width is then read from the
+    name, the length is taken to the nanometre, and a unit shorted head to head is left out.
+    """
     sizes = []
     for line in netlist.subcircuit(text, "rnet"):
-        if "sky130_fd_pr__res_high_po" not in line:
+        words = line.split()
+        device = next((word for word in words[1:] if word.startswith("sky130_fd_pr__res_high_po")), None)
+        if device is None:
             continue
         size = dict(re.findall(r"\b([wl])\s*=\s*([\d.eE+-]+)", line))
+        fixed = re.fullmatch(r"sky130_fd_pr__res_high_po_(\d+)p(\d+)", device)
+        if fixed and "w" not in size:
+            size["w"] = f"{fixed[1]}.{fixed[2]}"
         if set(size) != {"w", "l"}:
             raise ModelError(f"rnet: no width and length in '{line}'")
-        sizes.append((float(size["w"]), float(size["l"])))
+        if words[1] == words[2]:
+            continue
+        sizes.append((float(size["w"]), round(float(size["l"]), 3)))
     if len(sizes) != UNIT_COUNT or len(set(sizes)) != 1:
         raise ModelError(f"rnet holds {len(sizes)} res_high_po devices of {len(set(sizes))} sizes, "
                          f"not {UNIT_COUNT} alike")

@@ -130,6 +130,32 @@ def test_unit_geometry_refuses_unlike_units():
         gain.unit_geometry(text.replace(last, "R33C r3_2 FB2 20k"))
 
 
+def extracted(text):
+    """cells/rnet.spice written as Magic writes the drawn array, end dummies included."""
+    text = text.replace("sky130_fd_pr__res_high_po w=2.85 l=174.35", "sky130_fd_pr__res_high_po_2p85 l=174.35001")
+    dummies = "X0 VSS VSS VSS sky130_fd_pr__res_high_po_2p85 l=174.35001\n" * 2
+    return text.replace(".ends rnet", dummies + ".ends rnet")
+
+
+def test_unit_geometry_of_the_extracted_array():
+    text = (gain.ROOT / "cells" / "rnet.spice").read_text()
+    assert gain.unit_geometry(extracted(text)) == (2.85, 174.35)
+
+
+def test_unit_geometry_leaves_out_a_shorted_unit():
+    text = extracted((gain.ROOT / "cells" / "rnet.spice").read_text())
+    unit = "XR1A REF  r1_1 VSS sky130_fd_pr__res_high_po_2p85 l=174.35001"
+    assert unit in text
+    with pytest.raises(ModelError, match="35 res_high_po"):
+        gain.unit_geometry(text.replace(unit, unit.replace("REF  r1_1", "REF  REF")))
+
+
+def test_unit_geometry_refuses_a_unit_with_no_width():
+    text = extracted((gain.ROOT / "cells" / "rnet.spice").read_text())
+    with pytest.raises(ModelError, match="no width and length"):
+        gain.unit_geometry(text.replace("res_high_po_2p85 l=174.35001", "res_high_po l=174.35001", 1))
+
+
 # FIGURES FROM PREPARED SIMULATION OUTPUT
 
 def held_log(a1, a2_positive, a2_negative, vid_shift=0.0):
