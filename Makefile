@@ -23,8 +23,8 @@ $(VENV)/installed: requirements.txt
 # LAYOUT
 LEAVES := ncff_opamp ncff_opamp_b7 rnet bias out_hold
 
-.PHONY: layout
-layout: $(LEAVES:%=build/gds/%.gds)
+.PHONY: layout lef
+layout: $(LEAVES:%=build/gds/%.gds) build/gds/leeshift.gds
 
 # A1 and A2 differ only in the feedforward output ratio B, the script's second argument
 build/gds/ncff_opamp.gds: layout/ncff_opamp.py layout/devices.py
@@ -35,12 +35,20 @@ build/gds/ncff_opamp_b7.gds: layout/ncff_opamp.py layout/devices.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/ncff_opamp.py $@ 7
 
+# The top level writes its LEF beside its GDS; the committed macro/leeshift.lef is a copy that lef refreshes
+build/gds/leeshift.gds build/lef/leeshift.lef &: layout/leeshift.py layout/devices.py $(LEAVES:%=build/gds/%.gds)
+	@mkdir -p build/gds build/lef
+	$(KLAYOUT_PYTHON) layout/leeshift.py build/gds/leeshift.gds build/lef/leeshift.lef
+
+lef: build/lef/leeshift.lef
+	cp build/lef/leeshift.lef macro/leeshift.lef
+
 build/gds/%.gds: layout/%.py layout/devices.py
 	@mkdir -p $(@D)
 	$(KLAYOUT_PYTHON) layout/$*.py $@
 
 .PHONY: layout-png
-layout-png: doc/ncff_opamp_layout.png doc/ncff_opamp_b7_layout.png
+layout-png: doc/ncff_opamp_layout.png doc/ncff_opamp_b7_layout.png doc/leeshift_layout.png
 
 doc/%_layout.png: layout/render.py build/gds/%.gds
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/$*.gds $@
