@@ -9,15 +9,15 @@ samples=20
 cd "$(dirname "$0")/.."
 NAME=limit-cases
 source design/sim_runs.sh
-require "$config" design/sim_table.py design/limit/variants.py benches/loop.sp cells/rnet.spice \
+require "$config" design/sim_table.py design/limit/variants.py model/netlist.py benches/loop.sp cells/rnet.spice \
     design/limit/emi_vid.sp benches/emi_bridge.sp
 
 rm -rf "$logs"
 mkdir -p "$logs"
 start=$SECONDS
 
-# RNET VARIANTS from the cell as it is now
-python3 design/limit/variants.py >"$logs/variants.txt"
+# RNET VARIANTS from the cell as it is now, with their loop decks in build/limit
+PYTHONPATH=. python3 design/limit/variants.py --out build/limit >"$logs/variants.txt"
 cat "$logs/variants.txt"
 signoff validate "$config" >/dev/null
 

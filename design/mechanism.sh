@@ -10,7 +10,7 @@ logs=$folder/logs
 cd "$(dirname "$0")/.."
 NAME=mechanism
 source design/sim_runs.sh
-require "$config" design/mechanism/variants.py design/mechanism/table.py design/mechanism/ripple.py \
+require "$config" design/mechanism/variants.py design/mechanism/table.py design/mechanism/ripple.py model/netlist.py \
     design/mechanism/tail.sp benches/emi.sp \
     cells/ncff_opamp.spice cells/ncff_opamp_b7.spice cells/leeshift.spice
 
@@ -19,7 +19,7 @@ mkdir -p "$logs"
 start=$SECONDS
 
 # VARIANTS from the cells as they are now
-python3 design/mechanism/variants.py baseline quiet_driver out_capacitor | tee "$logs/variants.txt"
+PYTHONPATH=. python3 design/mechanism/variants.py baseline quiet_driver out_capacitor | tee "$logs/variants.txt"
 signoff validate "$config" >/dev/null
 
 # One emi run of VARIANT at CORNER, logged under LABEL, and the ripple on OUT and V1 from its waveform
@@ -40,7 +40,7 @@ ideal_tail() {
         --out build/signoff/mechanism.tail
     currents=$(sed -n "s/^tail $corner: tail_a1=\([^,]*\), tail_a2=\([^,]*\)$/\1,\2/p" "$log")
     if [[ $(<"$log.rc") != 0 || -z $currents ]] ||
-        ! python3 design/mechanism/variants.py ideal_tail --corner "$corner" --tail "$currents" \
+        ! PYTHONPATH=. python3 design/mechanism/variants.py ideal_tail --corner "$corner" --tail "$currents" \
             >>"$logs/variants.txt" 2>"$logs/ideal_tail.$corner.log"; then
         echo "no ideal tail at $corner: XM5's current was not measured or the variant was not written" \
             >>"$logs/ideal_tail.$corner.log"

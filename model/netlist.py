@@ -26,27 +26,39 @@ class Finger:
     gate: str          # INP or INN
 
 
+def statements(text):
+    """A SPICE text's statements, each the list of its original lines, a '+' line joined to the one before."""
+    result = []
+    for line in text.splitlines():
+        if line.startswith("+") and result:
+            result[-1].append(line)
+        else:
+            result.append([line])
+    return result
+
+
 def subcircuit(text, name=OPAMP):
     """Lines of one subcircuit, continuation lines joined."""
+    # Comments and blank lines go before the join, so that a '+' line after a comment still
+    # continues the device above it, as in ngspice.
+    kept = (line.strip() for line in text.splitlines())
+    kept = "\n".join(line for line in kept if line and not line.startswith("*"))
+
     lines, inside, found = [], False, False
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
+    for first, *continued in statements(kept):
+        if first.startswith("+"):
             continue
-        if line.startswith("+"):
-            if inside and lines:
-                lines[-1] += " " + line[1:].strip()
-            continue
-        words = line.split()
+        words = first.split()
         if words[0].lower() == ".subckt":
             inside = len(words) > 1 and words[1] == name
             found = found or inside
-            continue
-        if words[0].lower() == ".ends":
+        elif words[0].lower() == ".ends":
             inside = False
-            continue
-        if inside:
-            lines.append(line)
+        elif inside:
+            lines.append(first)
+        for line in continued:
+            if inside and lines:
+                lines[-1] += " " + line[1:].strip()
     if not found:
         raise ModelError(f"no subcircuit {name} in the netlist")
     return lines

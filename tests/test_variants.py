@@ -1,10 +1,16 @@
+import os
 import subprocess
 import sys
+import tomllib
 
 import pytest
 from conftest import ROOT, Result
 
+from model.netlist import statements
+
 SCRIPT = ROOT / "design" / "limit" / "variants.py"
+NAMES = ["c1_lead", "c1", "lead", "bare"]
+ENV = {**os.environ, "PYTHONPATH": str(ROOT)}
 
 # Two C1 plates, one written over two lines, and a lead capacitor of two parts. CWV1 is a plain
 # capacitor on C1's nodes and XR2 a resistor from FB1 to V1: both stay in every copy.
@@ -37,6 +43,12 @@ Xrnet ref fb1 v1 fb2 out 0 rnet
 """
 
 
+def run_script(*arguments, cwd=ROOT):
+    process = subprocess.run([sys.executable, str(SCRIPT), *arguments],
+                             cwd=cwd, env=ENV, capture_output=True, text=True, timeout=60)
+    return Result(process.returncode, process.stdout, process.stderr)
+
+
 def run_variants(folder, cell=CELL, bench=BENCH):
     out = folder / "limit"
     out.mkdir(exist_ok=True)
@@ -45,14 +57,40 @@ def run_variants(folder, cell=CELL, bench=BENCH):
         if text is not None:
             (folder / name).write_text(text)
         arguments += [option, str(folder / name)]
-    process = subprocess.run([sys.executable, str(SCRIPT), *arguments, "--out", str(out)],
-                             cwd=ROOT, capture_output=True, text=True, timeout=60)
-    return Result(process.returncode, process.stdout, process.stderr), out
+    return run_script(*arguments, "--out", str(out)), out
 
 
 def devices(path):
     return [line.split()[0] for line in path.read_text().splitlines()
             if line.split() and line[0] not in "*+."]
+
+
+# STATEMENTS
+
+def test_two_continuations_join_one_statement():
+    text = "XC1B V1 VSS\n+ sky130_fd_pr__cap_mim_m3_1\n+ w=28.13 l=28.13\nCWV1 V1 VSS 5f\n"
+    assert statements(text) == [
+        ["XC1B V1 VSS", "+ sky130_fd_pr__cap_mim_m3_1", "+ w=28.13 l=28.13"],
+        ["CWV1 V1 VSS 5f"],
+    ]
+
+
+def test_continuation_at_the_top_stands_alone():
+    assert statements("+ w=2.85\n+ l=86.5\nXR1 REF FB1 VSS\n") == [["+ w=2.85", "+ l=86.5"], ["XR1 REF FB1 VSS"]]
+
+
+# A '+' line joins the line right above it even when that is a comment, as both variants scripts expect.
+def test_comment_line_between():
+    text = "XR1 REF FB1\n+ VSS\n* C1 AT V1\nXC1A V1 VSS\n* plate\n+ w=28.13\n"
+    assert statements(text) == [["XR1 REF FB1", "+ VSS"], ["* C1 AT V1"], ["XC1A V1 VSS"], ["* plate", "+ w=28.13"]]
+
+
+def test_every_line_kept_in_order():
+    text = "X1 a b\n  + indented\n\n+ c\n.ends\n"
+    found = statements(text)
+    assert [line for statement in found for line in statement] == text.splitlines()
+    assert found == [["X1 a b"], ["  + indented"], ["", "+ c"], [".ends"]]
+    assert statements("") == []
 
 
 # VARIANTS OF A CELL WITH C1 AND THE LEAD CAPACITOR
@@ -101,13 +139,40 @@ def test_deck_uses_its_copy(tmp_path, name):
 def test_project_cell(tmp_path):
     out = tmp_path / "limit"
     out.mkdir()
-    process = subprocess.run([sys.executable, str(SCRIPT), "--out", str(out)], cwd=ROOT, capture_output=True, text=True, timeout=60)
-    assert process.returncode == 0, process.stderr
-    assert [line.split()[:2] for line in process.stdout.splitlines()] == [
-        ["c1_lead", "made"], ["c1", "made"], ["lead", "made"], ["bare", "made"]]
+    result = run_script("--out", str(out))
+    assert result.code == 0, result.err
+    assert [line.split()[:2] for line in result.out.splitlines()] == [[name, "made"] for name in NAMES]
     assert sorted(path.name for path in out.iterdir()) == [
         "loop_bare.sp", "loop_c1.sp", "loop_c1_lead.sp", "loop_lead.sp",
         "rnet_bare.spice", "rnet_c1.spice", "rnet_c1_lead.spice", "rnet_lead.spice"]
+
+
+# DECKS IN BUILD/LIMIT
+
+def test_default_out_is_build_limit(tmp_path):
+    (tmp_path / "rnet.spice").write_text(CELL)
+    (tmp_path / "loop.sp").write_text(BENCH)
+    result = run_script("--cell", str(tmp_path / "rnet.spice"), "--bench", str(tmp_path / "loop.sp"), cwd=tmp_path)
+    assert result.code == 0, result.err
+
+    out = tmp_path / "build" / "limit"
+    for name in NAMES:
+        includes = [line.split(maxsplit=1)[1] for line in (out / f"loop_{name}.sp").read_text().splitlines()
+                    if line.startswith(".include")]
+        assert includes == ["benches/macro_fixture.inc", f"build/limit/rnet_{name}.spice"]
+        assert (out / f"rnet_{name}.spice").is_file()
+
+
+def test_limit_cases_read_build_limit():
+    config = tomllib.loads((ROOT / "design" / "limit_cases.toml").read_text())
+    decks = {bench["name"]: bench["deck"] for bench in config["bench"]}
+    assert {name: decks.get(f"loop_{name}") for name in NAMES} == {name: f"build/limit/loop_{name}.sp" for name in NAMES}
+    assert "design/limit/variants.py --out build/limit" in (ROOT / "design" / "limit_cases.sh").read_text()
+
+
+def test_no_generated_copies_in_design():
+    folder = ROOT / "design" / "limit"
+    assert sorted(path.name for path in [*folder.glob("loop_*.sp"), *folder.glob("rnet_*.spice")]) == []
 
 
 # A CELL WITHOUT THE LEAD CAPACITOR

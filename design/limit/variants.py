@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from model import netlist
+
 VARIANTS = {               # name: (keep C1, keep lead capacitor)
     "c1_lead": (True, True),
     "c1": (True, False),
@@ -16,17 +18,6 @@ LEAD_NODES = {"FB1", "V1"}
 
 class VariantError(Exception):
     pass
-
-
-def logical_lines(text):
-    """Join SPICE continuation lines, keeping the original lines of each statement."""
-    statements = []
-    for line in text.splitlines():
-        if line.startswith("+") and statements:
-            statements[-1].append(line)
-        else:
-            statements.append([line])
-    return statements
 
 
 def capacitor_nodes(statement):
@@ -60,7 +51,7 @@ def split_rnet(statements):
 
 
 def variant_cell(text, name, keep_c1, keep_lead):
-    statements = logical_lines(text)
+    statements = netlist.statements(text)
     c1, lead, _ = split_rnet(statements)
     drop = ([] if keep_c1 else c1) + ([] if keep_lead else lead)
     dropped = {id(statement) for statement in drop}
@@ -107,15 +98,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cell", default="cells/rnet.spice")
     parser.add_argument("--bench", default="benches/loop.sp")
-    parser.add_argument("--out", default="design/limit")
+    parser.add_argument("--out", default="build/limit")
     args = parser.parse_args()
 
     cell = Path(args.cell).read_text()
     bench = Path(args.bench).read_text()
-    c1, lead, _ = split_rnet(logical_lines(cell))
+    c1, lead, _ = split_rnet(netlist.statements(cell))
     if not c1:
         raise VariantError(f"{args.cell} has no MIM capacitor from V1 to VSS (C1)")
     out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
 
     # one line a variant: its name, made or missing, and why
     for name, (keep_c1, keep_lead) in VARIANTS.items():

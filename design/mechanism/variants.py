@@ -4,6 +4,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from model import netlist
+
 OPAMPS = ["ncff_opamp", "ncff_opamp_b7"]     # A1 and A2, changed alike
 CELLS = OPAMPS + ["bias", "rnet", "out_hold", "leeshift"]
 QUIET = "vddq"              # quiet supply inside the op-amp
@@ -21,13 +23,7 @@ class Cell:
     def __init__(self, name, path):
         self.name = name
         self.path = path
-        text = Path(path).read_text()
-        self.statements = []
-        for line in text.splitlines():
-            if line.startswith("+") and self.statements:
-                self.statements[-1].append(line)
-            else:
-                self.statements.append([line])
+        self.statements = netlist.statements(Path(path).read_text())
 
     def find(self, instance):
         for statement in self.statements:
