@@ -12,14 +12,17 @@ root=$PWD
 NAME=fault-model
 source design/sim_runs.sh
 require signoff/leeshift.toml "$patch_file" build/gds/{ncff_opamp,ncff_opamp_b7,rnet,bias,out_hold}.gds
-command -v patch >/dev/null || { echo "$NAME: patch is not on PATH" >&2; exit 1; }
+for tool in patch rsync; do
+    command -v "$tool" >/dev/null || { echo "$NAME: $tool is not on PATH" >&2; exit 1; }
+done
 rm -rf "$logs"
 mkdir -p "$copy"
 start=$SECONDS
 
 # PATCHED COPY of the working tree
 # Its layout is built after the patch, because the slip is in rnet's layout script as well as its schematic.
-git ls-files -z | xargs -0 -I{} cp --parents {} "$copy"/
+# Files not yet committed are copied too, and files deleted but not yet committed are left out.
+git ls-files -z --cached --others --exclude-standard | rsync -a --from0 --files-from=- --ignore-missing-args ./ "$copy"/
 (cd "$copy" && patch -s -p1 <"$root/$patch_file" && make -s layout)
 
 # RUNS, the project and its copy side by side
