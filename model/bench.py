@@ -39,6 +39,7 @@ def run(context):
     model = float(shift.macro(terms)[0])
     transistors = macro.transient_pair(context)
     source = netlist.provenance(text)
+    cells = ", ".join(f"{cell} {netlist.provenance(text, cell)}" for cell in netlist.MACRO_CELLS)
 
     figures = []
     try:
@@ -69,13 +70,13 @@ def run(context):
         figures += module.figures(context)
 
     notes = [
-        f"op-amp netlist {source}, bias rnet and out_hold schematic",
+        f"netlists: {cells}",
         f"model_mv and the a1 and a2 model terms come from the model, with block parameters from the {source} op-amp",
         "transistor_mv and the a1 and a2 transistor shifts come from the emi transient with and without the "
-        f"interferer, op-amps {source}",
+        "interferer, on the netlists above",
         "second_order_mv is every second-order term of the main pairs, a check on the gp form, not the model's figure",
         "gain_model, offset_model and noise_model figures come from the model, gain_macro and noise_macro from "
-        f"whole-macro runs with the op-amps {source}",
+        "whole-macro runs on the netlists above",
         f"run time {time.monotonic() - started:.0f} s",
     ]
     return figures, notes

@@ -5,6 +5,7 @@ from model.spice import ModelError
 
 OPAMP = "ncff_opamp"
 CELLS = {"a1": OPAMP, "a2": "ncff_opamp_b7"}    # A2 has the larger feedforward output ratio
+MACRO_CELLS = (OPAMP, "ncff_opamp_b7", "bias", "rnet", "out_hold")
 
 
 @dataclass(frozen=True)
@@ -88,12 +89,13 @@ def fingers(text, pair, cell=OPAMP):
     return result
 
 
-def provenance(text):
-    """Whether the op-amp in this netlist was extracted from its layout or is the schematic."""
-    for raw in text.splitlines()[:5]:
-        if raw.startswith("*") and OPAMP in raw and "extracted" in raw.lower():
+def provenance(text, cell=OPAMP):
+    """Whether a cell in this netlist was extracted from its layout or is the schematic."""
+    for raw in text.splitlines():
+        words = raw.lstrip("*").replace(",", " ").split()
+        if raw.startswith("*") and words[:1] == [cell] and "extracted" in raw.lower():
             return "extracted"
-    for line in subcircuit(text):
+    for line in subcircuit(text, cell):
         if line.split()[0].upper().startswith("C") and "estimate" not in line:
             return "extracted"
     return "schematic"

@@ -247,3 +247,12 @@ def test_ngspice_error_fails(tmp_path):
         run_ngspice(deck)
     good = write(tmp_path / "good.sp", "good deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nprint v(a)\n.endc\n.end\n")
     assert printed(run_ngspice(good), ["v(a)"]) == {"v(a)": 1.0}
+
+
+def test_provenance_reads_each_cell_on_its_own():
+    text = NETLIST + "* bias, extracted by Magic\n.subckt bias VDD VSS\nX0 VDD VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1\n.ends bias\n" \
+        ".subckt rnet REF OUT\nXR1 REF OUT VSS sky130_fd_pr__res_high_po_2p85 l=10\n.ends rnet\n"
+    assert netlist.provenance(text, "bias") == "extracted"
+    assert netlist.provenance(text, "rnet") == "schematic"
+    with pytest.raises(ModelError):
+        netlist.provenance(text, "out_hold")

@@ -147,3 +147,21 @@ The lead capacitor also changes A1's share of the supply rectification. At tt, A
 - Seen: CI at commit 19fecf0 gave startup_time 17.76 us at ss with the 1 us ramp, against a limit of 20 us and 9.67 us on the first cut. OUT alternated by up to +-9 mV about its final value from one time point to the next for 20 us after the ramp, and the 5 mV settling band (1 % of the 0.5 V step) read that as a slow settle.
 - Cause: the startup bench let ngspice's step grow to 1 us, so that the 1 ms ramp ran quickly. After the ramp the loop's poles lie far above 1 MHz, and trapezoidal integration at 1 us steps rings point to point. The other transient benches hold the step to 100 ns or less.
 - Fix: the startup bench holds the step to 100 ns. At ss the 1 us ramp then settles in 8.43 us, and OUT is smooth after the ramp (`signoff sim signoff/leeshift.toml startup --corner ss`, 32 s for both ramps).
+
+## Bias start-up time read from a ringing ammeter
+
+- Seen: the first bias_start run at ss gave IB1 and IB2 stepping by up to 9 % from one time point to the next long after PD was released, so the 2 % band was left late and the settling time read high.
+- Cause: trapezoidal integration rings on the ammeters in series with the two load diodes, whose gate nodes are stiff once the bias has settled.
+- Fix: the bias_start bench integrates with method=gear. The currents are then smooth, and the bias settles in 3.1 to 3.9 us over the corners (bias configuration, extracted).
+
+## Start-up fault reported as a failed run
+
+- Seen: with startup_never_fires planted in the bias configuration's copy, `signoff run` reported the bias_start bench as a run that could not be measured, not as a missed row, so the fault did not count as caught.
+- Cause: measure/bias_start.py exited non-zero when the final current stayed under half its typical value, which signoff takes for a broken run.
+- Fix: the post script prints the reason and no figure, and exits 0. The row then has no figure and fails, which is the catch.
+
+## Top-level wires that stopped short of their vias
+
+- Seen: the first extraction of the whole macro failed DRC (m4.3_a, met4.2) and LVS found opens on several top-level nets.
+- Cause: the straight-wire helpers of layout/leeshift.py extend a wire by half its width beyond each end point. Given the end points in falling order, the box came out half a width short at both ends instead, and left the via landings at its ends uncovered.
+- Fix: both helpers sort their end points before drawing. DRC is clean and LVS matches on the whole macro (leeshift_macro configuration).
