@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+import argparse
+import concurrent.futures
+import itertools
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LEESHIFT = ROOT / "cells" / "leeshift.spice"
+STEP = 3e-3            # V, as the model's pair fixture
+PEAK = 0.2             # V at the VDD pin
+A1_WEIGHT = 0.9        # input-referred A1 shift per volt on V1
+GAIN = 10
+CHUNK = 12             # device groups a fixture run
+
+# The bench's nets for the macro's ports, in the order of the leeshift subcircuit
+TOP = {"VDD": "vdd_pin", "VSS": "0", "INP": "inp", "INN": "inn", "REF": "ref", "OUT": "out", "PD": "pd"}
+
+
+class StudyError(Exception):
+    pass
+
+
+def subcircuit(text, name):
+    ports, lines, inside = None, [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif inside and words[0].lower() == ".ends":
+            return ports, lines
+        elif inside and line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif inside and not line.startswith("*"):
+            lines.append(line)
+    raise StudyError(f"no subcircuit {name}")
+
+
+def device_groups(cells):
+    """Every MOSFET of the macro's leaves as (instance, count, bench nodes d g s b, model, parameters),
+    fingers with the same nodes and geometry counted once."""
+    _, top = subcircuit(LEESHIFT.read_text(), "leeshift")
+    groups = {}
+    for line in top:
+        words = line.split()
+        if not words[0].upper().startswith("X"):
+            continue
+        instance, connections, cell = words[0].lower(), words[1:-1], words[-1]
+        ports, body = subcircuit(cells, cell)
+        outside = {port: TOP.get(net, f"xdut.{net}") for port, net in zip(ports, connections)}
+        for device in body:
+            fields = device.split()
+            if len(fields) < 6 or not fields[0].upper().startswith("X") or "fet" not in fields[5]:
+                continue
+            nodes = tuple(outside.get(net, f"xdut.{instance}.{net}") for net in fields[1:5])
+            key = (instance, nodes, fields[5], " ".join(sorted(fields[6:])))
+            groups[key] = groups.get(key, 0) + 1
+    if not groups:
+        raise StudyError("no MOSFET found in the leaves")
+    return [(instance, count, nodes, model, parameters)
+            for (instance, nodes, model, parameters), count in groups.items()]
+
+
+def ngspice(folder, name, text):
+    (folder / name).write_text(text)
+    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise StudyError(f"ngspice failed on {folder / name}")
+    return result.stdout
+
+
+def values(log, pattern, what):
+    found = {match.group(1): float(match.group(2)) for match in re.finditer(pattern, log, re.MULTILINE)}
+    if not found:
+        raise StudyError(f"no {what} in the ngspice output")
+    return found
+
+
+def points():
+    result = [np.zeros(4)]
+    for a in range(4):
+        for sign in (1, -1):
+            offset = np.zeros(4)
+            offset[a] = sign * STEP
+            result.append(offset)
+    for a, b in itertools.combinations(range(4), 2):
+        for sign_a, sign_b in itertools.product((1, -1), repeat=2):
+            offset = np.zeros(4)
+            offset[a], offset[b] = sign_a * STEP, sign_b * STEP
+            result.append(offset)
+    return result
+
+
+def hessian(currents):
+    """d2 Id / dV2 over drain, gate, source and body, from the currents at points()."""
+    result = np.zeros((4, 4))
+    row = 1
+    for a in range(4):
+        result[a, a] = (currents[row] - 2 * currents[0] + currents[row + 1]) / STEP ** 2
+        row += 2
+    for a, b in itertools.combinations(range(4), 2):
+        pp, pm, mp, mm = currents[row:row + 4]
+        row += 4
+        result[a, b] = result[b, a] = (pp - pm - mp + mm) / (4 * STEP ** 2)
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Second-order supply rectification of every MOSFET of the macro, fed back through the "
+                    "macro's own DC network, from one corner's model run folder.")
+    parser.add_argument("run", type=Path, help="the model bench's folder at one corner, with macro_ac.sp and cells.spice")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "second_order")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--breakdown", type=int, default=0, help="print the op-amps' N largest device groups")
+    args = parser.parse_args()
+    for name in ("macro_ac.sp", "cells.spice"):
+        if not (args.run / name).is_file():
+            raise StudyError(f"{args.run / name} does not exist; run the model bench at that corner first")
+    args.out.mkdir(parents=True, exist_ok=True)
+
+    # MACRO CIRCUIT as the model's AC probe places it, every node kept
+    probe = (args.run / "macro_ac.sp").read_text().split(".control")[0].splitlines()[1:]
+    circuit = "\n".join(line for line in probe if not line.lower().startswith(".save"))
+    includes = "\n".join(line for line in probe if line.lower().startswith((".include", ".lib", ".temp", ".option")))
+    devices = device_groups((args.run / "cells.spice").read_text())
+    nodes = sorted({node for _, _, terminals, _, _ in devices for node in terminals if node != "0"})
+
+    # OPERATING POINT AND PHASORS at 200 mV peak on the pin
+    control = [".control", "option numdgt=12", "op"] + [f"print v({node})" for node in nodes]
+    control += ["ac lin 1 13.56meg 13.56meg", "let pin = v(vdd_pin)"]
+    control += [f"let p{i}_re = real(v({node})/pin)*{PEAK}" for i, node in enumerate(nodes)]
+    control += [f"let p{i}_im = imag(v({node})/pin)*{PEAK}" for i, node in enumerate(nodes)]
+    control += ["set wr_singlescale", "set wr_vecnames",
+                "wrdata phasors.dat " + " ".join(f"p{i}_re p{i}_im" for i in range(len(nodes))), ".endc", ".end"]
+    log = ngspice(args.out, "probe.sp", "second-order study: macro probe\n" + circuit + "\n" + "\n".join(control) + "\n")
+    level = values(log, r"^v\((\S+)\) = (\S+)", "operating point")
+    missing = [node for node in nodes if node not in level]
+    if missing:
+        raise StudyError(f"no operating point for {', '.join(missing[:5])}")
+    level["0"] = 0.0
+    table = np.loadtxt(args.out / "phasors.dat", skiprows=1)
+    phasor = {node: table[1 + 2 * i] + 1j * table[2 + 2 * i] for i, node in enumerate(nodes)}
+    phasor["0"] = 0j
+
+    # FIXTURES, one copy of a group's device per point, in parallel runs
+    offsets = points()
+
+    def fixture(indices):
+        lines, prints = [], []
+        for j in indices:
+            _, _, terminals, model, parameters = devices[j]
+            base = np.array([level[node] for node in terminals])
+            for k, offset in enumerate(offsets):
+                for terminal, value in zip("dgsb", base + offset):
+                    lines.append(f"V{terminal}_{j}_{k} {terminal}_{j}_{k} 0 {value:.9f}")
+                lines.append(f"XM_{j}_{k} d_{j}_{k} g_{j}_{k} s_{j}_{k} b_{j}_{k} {model} {parameters}")
+                prints.append(f"print i(vd_{j}_{k})")
+        text = ("second-order study: device fixture\n" + includes + "\n" + "\n".join(lines)
+                + "\n.control\noption numdgt=14\nop\n" + "\n".join(prints) + "\n.endc\n.end\n")
+        found = values(ngspice(args.out, f"fixture_{indices[0]}.sp", text), r"^i\((vd_\d+_\d+)\) = (\S+)", "currents")
+        return {j: np.array([-found[f"vd_{j}_{k}"] for k in range(len(offsets))]) for j in indices}
+
+    chunks = [list(range(i, min(i + CHUNK, len(devices)))) for i in range(0, len(devices), CHUNK)]
+    currents = {}
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        for found in pool.map(fixture, chunks):
+            currents.update(found)
+
+    # RECTIFIED CURRENT of each group, 1/4 Re{v* H v} per device
+    rectified = []
+    for j, (instance, count, terminals, _, _) in enumerate(devices):
+        v = np.array([phasor[node] for node in terminals])
+        rectified.append((instance, terminals, count * 0.25 * float(np.real(v.conj() @ hessian(currents[j]) @ v))))
+
+    # DC RESPONSE of the macro to those currents, each drawn from drain to source
+    def response(selected, name="response.sp"):
+        sources = [f"Iq_{j} {terminals[0]} {terminals[2]} {current:.6e}"
+                   for j, (instance, terminals, current) in enumerate(rectified) if selected(j, instance)]
+        text = ("second-order study: DC response\n" + circuit + "\n" + "\n".join(sources)
+                + "\n.control\noption numdgt=14\nop\nprint v(xdut.v1)\nprint v(out)\n.endc\n.end\n")
+        found = values(ngspice(args.out, name, text), r"^v\((\S+)\) = (\S+)", "response")
+        return found["xdut.v1"], found["out"]
+
+    v1_base, out_base = response(lambda j, instance: False)
+
+    def shifts(v1, out):
+        a1 = A1_WEIGHT * (v1 - v1_base)
+        macro = (out - out_base) / GAIN
+        return macro, a1, macro + a1
+
+    print("| Devices | Macro (uV) | A1 (uV) | A2 (uV) |")
+    print("|---|---|---|---|")
+    for label, pick in (("all", lambda j, instance: True), ("xa1", lambda j, instance: instance == "xa1"),
+                        ("xa2", lambda j, instance: instance == "xa2"), ("xbias", lambda j, instance: instance == "xbias"),
+                        ("xhold", lambda j, instance: instance == "xhold")):
+        macro, a1, a2 = shifts(*response(pick))
+        print(f"| {label} | {1e6 * macro:+.3f} | {1e6 * a1:+.3f} | {1e6 * a2:+.3f} |")
+
+    # LARGEST GROUPS of the op-amps, each alone, into its own op-amp's figure
+    if args.breakdown:
+        rows = []
+        for j, (instance, terminals, current) in enumerate(rectified):
+            if instance not in ("xa1", "xa2"):
+                continue
+            macro, a1, a2 = shifts(*response(lambda k, _, j=j: k == j, "one.sp"))
+            rows.append((abs(a1 if instance == "xa1" else a2), instance, terminals, current, a1 if instance == "xa1" else a2))
+        print("\n| Op-amp | Drain, gate, source, body | Rectified current (nA) | Own shift (uV) |")
+        print("|---|---|---|---|")
+        for _, instance, terminals, current, share in sorted(rows, reverse=True)[:args.breakdown]:
+            print(f"| {instance} | {' '.join(terminals)} | {1e9 * current:+.4f} | {1e6 * share:+.3f} |")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (OSError, StudyError, ValueError) as error:
+        print(f"second_order: error: {error}", file=sys.stderr)
+        raise SystemExit(1)
