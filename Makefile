@@ -23,8 +23,11 @@ $(VENV)/installed: requirements.txt
 # LAYOUT
 LEAVES := ncff_opamp ncff_opamp_b7 rnet bias out_hold
 
-.PHONY: layout lef
-layout: $(LEAVES:%=build/gds/%.gds) build/gds/leeshift.gds
+.PHONY: layout leaves lef
+layout: leaves build/gds/leeshift.gds
+
+# The leaf configurations' planted faults rebuild the leaves alone, because a slip in a leaf may leave the top level unable to land on it
+leaves: $(LEAVES:%=build/gds/%.gds)
 
 # A1 and A2 differ only in the feedforward output ratio B, the script's second argument
 build/gds/ncff_opamp.gds: layout/ncff_opamp.py layout/devices.py

@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from model import blocks, gain, macro, netlist, noise, offset, shift
+from model import blocks, devices, gain, macro, netlist, noise, offset, shift
 from model.rectification import agreement_db
 from model.spice import Context, ModelError
 
@@ -28,6 +28,20 @@ def parameters(context, sweep):
     return text, frequency, opamps
 
 
+def device_model(context):
+    """The macro's and each op-amp's shift from every device's rectified current, through the macro's DC network."""
+    _, body = macro.emi_text()
+    circuit = "\n".join(line for line in body.split(".control")[0].splitlines()
+                        if not line.lower().startswith(".save"))
+    device_groups = devices.groups(context.netlist.read_text())
+    levels, phasors = devices.probe(context, circuit, devices.probed_nodes(device_groups), PEAK)
+    current = devices.currents(context, device_groups, levels, phasors)
+    v1, out = devices.response(context, circuit, device_groups, current)
+    a1 = macro.A1_WEIGHT * v1
+    shift_macro = out / macro.GAIN
+    return macro.Shift(shift_macro, a1, shift_macro + a1), len(device_groups)
+
+
 def run(context):
     started = time.monotonic()
     text, frequency, opamps = parameters(context, SWEEP)
@@ -36,7 +50,9 @@ def run(context):
         raise ModelError(f"block and probe runs are not at {CARRIER_HZ:g} Hz alone")
     terms = shift.opamp_terms(opamps, phasors)
     pairs = opamps["a1"].pairs
-    model = float(shift.macro(terms)[0])
+    pair_model = float(shift.macro(terms)[0])
+    rectified, group_count = device_model(context)
+    model = rectified.macro
     transistors = macro.transient_pair(context)
     source = netlist.provenance(text)
     cells = ", ".join(f"{cell} {netlist.provenance(text, cell)}" for cell in netlist.MACRO_CELLS)
@@ -50,12 +66,15 @@ def run(context):
     figures.append(("agreement_db", agreement))
     figures += [("model_mv", 1e3 * model), ("transistor_mv", 1e3 * transistors.macro)]
     for opamp in ("a1", "a2"):
-        figures.append((f"{opamp}_model_mv", 1e3 * float(terms[opamp].shift[0])))
+        figures.append((f"{opamp}_model_mv", 1e3 * getattr(rectified, opamp)))
         figures.append((f"{opamp}_transistor_mv", 1e3 * getattr(transistors, opamp)))
+    figures.append(("pair_model_mv", 1e3 * pair_model))
+    for opamp in ("a1", "a2"):
+        figures.append((f"{opamp}_pair_model_mv", 1e3 * float(terms[opamp].shift[0])))
     second = float(terms["a2"].main.second_order[0] - terms["a1"].main.second_order[0])
     figures.append(("second_order_mv", 1e3 * second))
     feedforward = float(terms["a2"].feedforward.shift[0] - terms["a1"].feedforward.shift[0])
-    figures.append(("feedforward_share_pct", 100 * feedforward / model))
+    figures.append(("feedforward_share_pct", 100 * feedforward / pair_model))
     mismatch = max(abs(term.tail[0] - term.probed_tail[0]) / abs(term.probed_tail[0])
                    for opamp in terms.values() for term in (opamp.main, opamp.feedforward))
     figures.append(("tail_mismatch_pct", 100 * mismatch))
@@ -71,10 +90,12 @@ def run(context):
 
     notes = [
         f"netlists: {cells}",
-        f"model_mv and the a1 and a2 model terms come from the model, with block parameters from the {source} op-amp",
+        f"model_mv and the a1 and a2 model terms come from the model: each of {group_count} device groups averaged "
+        "over the carrier period at its own phasors, the rectified currents through the macro's DC network",
+        "pair_model_mv and the a1 and a2 pair terms are the input pairs' gp form alone, a check on the mechanism",
         "transistor_mv and the a1 and a2 transistor shifts come from the emi transient with and without the "
         "interferer, on the netlists above",
-        "second_order_mv is every second-order term of the main pairs, a check on the gp form, not the model's figure",
+        "second_order_mv is every second-order term of the main pairs, a check on the gp form",
         "gain_model, offset_model and noise_model figures come from the model, gain_macro and noise_macro from "
         "whole-macro runs on the netlists above",
         f"run time {time.monotonic() - started:.0f} s",
