@@ -9,62 +9,19 @@ from pathlib import Path
 
 import numpy as np
 
+from model import devices
+from model.spice import ModelError
+
 ROOT = Path(__file__).resolve().parent.parent
-LEESHIFT = ROOT / "cells" / "leeshift.spice"
 STEP = 3e-3            # V, as the model's pair fixture
 PEAK = 0.2             # V at the VDD pin
 A1_WEIGHT = 0.9        # input-referred A1 shift per volt on V1
 GAIN = 10
 CHUNK = 12             # device groups a fixture run
 
-# The bench's nets for the macro's ports, in the order of the leeshift subcircuit
-TOP = {"VDD": "vdd_pin", "VSS": "0", "INP": "inp", "INN": "inn", "REF": "ref", "OUT": "out", "PD": "pd"}
-
 
 class StudyError(Exception):
     pass
-
-
-def subcircuit(text, name):
-    ports, lines, inside = None, [], False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and words[1] == name:
-            ports, inside = words[2:], True
-        elif inside and words[0].lower() == ".ends":
-            return ports, lines
-        elif inside and line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif inside and not line.startswith("*"):
-            lines.append(line)
-    raise StudyError(f"no subcircuit {name}")
-
-
-def device_groups(cells):
-    """Every MOSFET of the macro's leaves as (instance, count, bench nodes d g s b, model, parameters),
-    fingers with the same nodes and geometry counted once."""
-    _, top = subcircuit(LEESHIFT.read_text(), "leeshift")
-    groups = {}
-    for line in top:
-        words = line.split()
-        if not words[0].upper().startswith("X"):
-            continue
-        instance, connections, cell = words[0].lower(), words[1:-1], words[-1]
-        ports, body = subcircuit(cells, cell)
-        outside = {port: TOP.get(net, f"xdut.{net}") for port, net in zip(ports, connections)}
-        for device in body:
-            fields = device.split()
-            if len(fields) < 6 or not fields[0].upper().startswith("X") or "fet" not in fields[5]:
-                continue
-            nodes = tuple(outside.get(net, f"xdut.{instance}.{net}") for net in fields[1:5])
-            key = (instance, nodes, fields[5], " ".join(sorted(fields[6:])))
-            groups[key] = groups.get(key, 0) + 1
-    if not groups:
-        raise StudyError("no MOSFET found in the leaves")
-    return [(instance, count, nodes, model, parameters)
-            for (instance, nodes, model, parameters), count in groups.items()]
 
 
 def ngspice(folder, name, text):
@@ -129,8 +86,8 @@ def main():
     probe = (args.run / "macro_ac.sp").read_text().split(".control")[0].splitlines()[1:]
     circuit = "\n".join(line for line in probe if not line.lower().startswith(".save"))
     includes = "\n".join(line for line in probe if line.lower().startswith((".include", ".lib", ".temp", ".option")))
-    devices = device_groups((args.run / "cells.spice").read_text())
-    nodes = sorted({node for _, _, terminals, _, _ in devices for node in terminals if node != "0"})
+    groups = devices.groups((args.run / "cells.spice").read_text())
+    nodes = devices.probed_nodes(groups)
 
     # OPERATING POINT AND PHASORS at 200 mV peak on the pin
     control = [".control", "option numdgt=12", "op"] + [f"print v({node})" for node in nodes]
@@ -155,19 +112,19 @@ def main():
     def fixture(indices):
         lines, prints = [], []
         for j in indices:
-            _, _, terminals, model, parameters = devices[j]
+            terminals = groups[j].nodes
             base = np.array([level[node] for node in terminals])
             for k, offset in enumerate(offsets):
                 for terminal, value in zip("dgsb", base + offset):
                     lines.append(f"V{terminal}_{j}_{k} {terminal}_{j}_{k} 0 {value:.9f}")
-                lines.append(f"XM_{j}_{k} d_{j}_{k} g_{j}_{k} s_{j}_{k} b_{j}_{k} {model} {parameters}")
+                lines.append(f"XM_{j}_{k} d_{j}_{k} g_{j}_{k} s_{j}_{k} b_{j}_{k} {groups[j].model} {groups[j].parameters}")
                 prints.append(f"print i(vd_{j}_{k})")
         text = ("second-order study: device fixture\n" + includes + "\n" + "\n".join(lines)
                 + "\n.control\noption numdgt=14\nop\n" + "\n".join(prints) + "\n.endc\n.end\n")
         found = values(ngspice(args.out, f"fixture_{indices[0]}.sp", text), r"^i\((vd_\d+_\d+)\) = (\S+)", "currents")
         return {j: np.array([-found[f"vd_{j}_{k}"] for k in range(len(offsets))]) for j in indices}
 
-    chunks = [list(range(i, min(i + CHUNK, len(devices)))) for i in range(0, len(devices), CHUNK)]
+    chunks = [list(range(i, min(i + CHUNK, len(groups)))) for i in range(0, len(groups), CHUNK)]
     currents = {}
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         for found in pool.map(fixture, chunks):
@@ -175,9 +132,10 @@ def main():
 
     # RECTIFIED CURRENT of each group, 1/4 Re{v* H v} per device
     rectified = []
-    for j, (instance, count, terminals, _, _) in enumerate(devices):
-        v = np.array([phasor[node] for node in terminals])
-        rectified.append((instance, terminals, count * 0.25 * float(np.real(v.conj() @ hessian(currents[j]) @ v))))
+    for j, group in enumerate(groups):
+        v = np.array([phasor[node] for node in group.nodes])
+        second = 0.25 * float(np.real(v.conj() @ hessian(currents[j]) @ v))
+        rectified.append((group.instance, group.nodes, group.count * second))
 
     # DC RESPONSE of the macro to those currents, each drawn from drain to source
     def response(selected, name="response.sp"):
@@ -220,6 +178,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (OSError, StudyError, ValueError) as error:
+    except (OSError, StudyError, ModelError, ValueError) as error:
         print(f"second_order: error: {error}", file=sys.stderr)
         raise SystemExit(1)

@@ -3,7 +3,7 @@ import sys
 import klayout.db as db
 
 from devices import (
-    CLEAR, LABELS, MET3, PINS, RING, Canvas, Fingers, Stub, draw_ring, res_high_po, snap,
+    CLEAR, MET3, RING, Canvas, Fingers, Stub, draw_ring, res_high_po, snap,
 )
 from ncff_opamp import BAND_GAP, PITCH, Module, draw_band, draw_stubs, draw_tracks, mirror_row
 
@@ -99,13 +99,6 @@ def draw_resistors(canvas, x0, index, stubs, tracks):
     return y2 + RING
 
 
-# PORTS
-def port_pad(canvas, net, x1, y1, x2, y2):
-    canvas.box(MET3, x1, y1, x2, y2)
-    canvas.box(PINS[3], x1, y1, x2, y2)
-    text = db.DText(net, snap((x1 + x2) / 2), snap((y1 + y2) / 2))
-    canvas.cell.shapes(canvas.layout.layer(*LABELS[3])).insert(text)
-
 
 def main(path):
     canvas = Canvas("bias")
@@ -137,14 +130,14 @@ def main(path):
         low, high = min(ys) - 0.2, max(ys) + 0.2
         if net in ("IB1", "IB2"):
             middle = (low + high) / 2
-            port_pad(canvas, net, x - PAD / 2, middle - PAD / 2, x + PAD / 2, middle + PAD / 2)
+            canvas.port_pad(net, x - PAD / 2, middle - PAD / 2, x + PAD / 2, middle + PAD / 2)
         elif net in ("VSS", "PDIN"):
             size = SUPPLY_PAD if net == "VSS" else PAD
-            port_pad(canvas, net, x - size / 2, bottom, x + size / 2, bottom + size)
+            canvas.port_pad(net, x - size / 2, bottom, x + size / 2, bottom + size)
             low = bottom
         elif net in ("VDD", "PD", "PDB"):
             size = SUPPLY_PAD if net == "VDD" else PAD
-            port_pad(canvas, net, x - size / 2, top - size, x + size / 2, top)
+            canvas.port_pad(net, x - size / 2, top - size, x + size / 2, top)
             high = top
         canvas.box(MET3, x - RISER / 2, low, x + RISER / 2, high)
     canvas.layout.write(path)

@@ -76,6 +76,13 @@ class Canvas:
         self.square(PINS[level], x, y, size)
         self.cell.shapes(self.layout.layer(*LABELS[level])).insert(db.DText(text, snap(x), snap(y)))
 
+    def port_pad(self, net, x1, y1, x2, y2):
+        """A metal3 pad that is the port's pin over its whole area, labelled at its centre."""
+        self.box(MET3, x1, y1, x2, y2)
+        self.box(PINS[3], x1, y1, x2, y2)
+        text = db.DText(net, snap((x1 + x2) / 2), snap((y1 + y2) / 2))
+        self.cell.shapes(self.layout.layer(*LABELS[3])).insert(text)
+
 
 # FINGER ARRAY
 @dataclass

@@ -1,20 +1,12 @@
 import sys
 
-import klayout.db as db
-
-from devices import LABELS, MET3, PINS, Canvas, Fingers, snap
+from devices import MET3, Canvas, Fingers
 from ncff_opamp import BAND_GAP, Module, draw_band, draw_stubs, draw_tracks
 
 RISER = 0.4
 PAD = 1.2           # signal pad
 SUPPLY_PAD = 2.4    # VDD and VSS pad
 
-
-def port_pad(canvas, net, x1, y1, x2, y2):
-    canvas.box(MET3, x1, y1, x2, y2)
-    canvas.box(PINS[3], x1, y1, x2, y2)
-    text = db.DText(net, snap((x1 + x2) / 2), snap((y1 + y2) / 2))
-    canvas.cell.shapes(canvas.layout.layer(*LABELS[3])).insert(text)
 
 
 def main(path):
@@ -38,10 +30,10 @@ def main(path):
         ys = [ty for (_, _, name), ty in tracks.items() if name == net]
         if net in ("VDD", "VSS"):
             canvas.box(MET3, x - RISER / 2, bottom, x + RISER / 2, max(ys) + 0.2)
-            port_pad(canvas, net, x - SUPPLY_PAD / 2, bottom, x + SUPPLY_PAD / 2, bottom + SUPPLY_PAD)
+            canvas.port_pad(net, x - SUPPLY_PAD / 2, bottom, x + SUPPLY_PAD / 2, bottom + SUPPLY_PAD)
         else:
             canvas.box(MET3, x - RISER / 2, min(ys) - 0.2, x + RISER / 2, top)
-            port_pad(canvas, net, x - PAD / 2, top - PAD, x + PAD / 2, top)
+            canvas.port_pad(net, x - PAD / 2, top - PAD, x + PAD / 2, top)
     canvas.layout.write(path)
 
 

@@ -1,0 +1,28 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+spec = importlib.util.spec_from_file_location("second_order", Path(__file__).parent.parent / "design" / "second_order.py")
+second_order = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(second_order)
+
+
+def test_hessian_of_a_known_quadratic():
+    # I = 3 vd^2 - 2 vg vs + 0.5 vb^2 + 7 vd: H has 6 and 1 on the diagonal, -2 at (g, s), nothing else
+    def current(v):
+        return 3 * v[0] ** 2 - 2 * v[1] * v[2] + 0.5 * v[3] ** 2 + 7 * v[0]
+
+    h = second_order.hessian(np.array([current(point) for point in second_order.points()]))
+    expected = np.zeros((4, 4))
+    expected[0, 0], expected[3, 3] = 6, 1
+    expected[1, 2] = expected[2, 1] = -2
+    assert h == pytest.approx(expected, abs=1e-6)
+
+
+def test_points_cover_each_terminal_and_pair_once():
+    points = second_order.points()
+    assert len(points) == 1 + 8 + 24
+    assert not np.any(points[0])
+    assert sum(1 for point in points if np.count_nonzero(point) == 2) == 24
