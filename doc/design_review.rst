@@ -11,9 +11,11 @@ taken in, and the test or run that covers it.
 
 Figures are from the runs named in the last column. A figure that names no commit is from the run
 made when its finding was closed, on the design of that time, and was not repeated on today's
-design; the sign-off rows named beside it are run again by CI on every change. The op-amps are
-drawn, and the runs named "extracted" simulate both op-amp cells from their extracted netlists
-with the other blocks on the schematic. "Not run yet" means exactly that.
+design; the sign-off rows named beside it are run again by CI on every change. Every block is
+now drawn. Runs at commit b60b497 and before simulate both op-amp cells from their extracted
+netlists with the other blocks on the schematic; runs at commit d5a32d2 simulate every block
+from its own extraction (signoff/leeshift.toml) or the whole macro from one extraction
+(signoff/leeshift_macro.toml), as each entry says. "Not run yet" means exactly that.
 
 .. list-table::
    :header-rows: 1
@@ -147,6 +149,8 @@ with the other blocks on the schematic. "Not run yet" means exactly that.
      - serious
      - model_agreement at every corner: the macro's shift is a small difference of the two
        op-amps' own shifts, so 3 dB on it needs each term right within a few percent of the other.
+       With every block extracted the two terms lie within 3 % of each other at ss, and the
+       input pairs' second-order form alone missed the row there by 1.9 dB.
      - Find what sets each op-amp's shift by block runs that silence one path at a time, then model
        each op-amp from its own local phasors and the macro as the difference. The lead capacitor
        moved A1's term at tt from -28.3 to -25.9 uV and the macro's from -2.35 to -4.92 uV, so the
@@ -158,6 +162,13 @@ with the other blocks on the schematic. "Not run yet" means exactly that.
        quiet supply cuts each op-amp's shift 8 to 128 times, an ideal tail raises it by 25 to 28 %,
        and OUT's ripple sets 70 to 76 % of the macro's figure. The model follows the sign from the
        schematic (-5.72 against -4.92 uV at tt) to the extracted op-amps (+3.71 against +3.95 uV).
+       With every block extracted the pair form gave -1.19, -4.88 and +1.75 dB at tt, ss and ff
+       (``make fault-model``, commit 1c7c456). The model now sums every MOSFET's DC current
+       averaged over the carrier period at its own phasors through the macro's DC network:
+       -0.15, +0.75 and +0.42 dB, with each op-amp's term within 0.8 % of its transient shift
+       (CI at commit d5a32d2). The attempts are in Design failures, section Model agreement at
+       ss with every block extracted. design/second_order.py found the output header adding
+       +2.6 uV to A1's term and -2.5 uV to A2's at ss, a path outside the input pairs.
    * - R15
      - serious
      - Drawing the op-amp: Cn1 and C1 followed different MIM plate policies, and C1's comment cited
@@ -277,11 +288,16 @@ with the other blocks on the schematic. "Not run yet" means exactly that.
      - serious
      - The application's figure is the difference of the two op-amps' shifts, and mismatch in
        that case had been run at tt only.
-     - Each op-amp's own shift kept small (R19) and held by its own row. Drawing A1 and A2 as
-       mirror images with equal feedback wiring belongs to the top level, which is not drawn yet.
+     - Each op-amp's own shift kept small (R19) and held by its own row. A1 and A2 are drawn as
+       mirror images about the macro's vertical axis with rnet on the axis between them, so their
+       feedback wiring is alike (layout/leeshift.py).
      - emi_bridge_mismatch in sign-off, 20 mismatch samples at ss, a row of the project's own:
-       -0.812 to -0.275 mV (CI at commit b60b497). ``make limit-cases``: 20 samples at tt, -0.890 to -0.422 mV. The rows on the whole drawn
-       macro are not run yet, because the top level is not drawn.
+       -0.482 to -0.056 mV with every block extracted (CI at commit d5a32d2; -0.812 to -0.275 mV
+       at commit b60b497 with the leaves on the schematic). ``make limit-cases``: 20 samples at tt,
+       -0.890 to -0.422 mV (commit 50c937d). On one extraction of the whole macro
+       (signoff/leeshift_macro.toml, CI at commit d5a32d2): emi_bridge -0.364, -0.261 and -0.450
+       mV at tt, ss and ff, A1's own shift 0.542 to 1.297 mV and A2's 0.092 to 1.036 mV. Mismatch
+       was not run on the whole macro's extraction.
    * - R26
      - serious
      - A cascode gate held against VSS has no headroom at the 1.42 V trough and at 1.98 V with
@@ -302,20 +318,29 @@ with the other blocks on the schematic. "Not run yet" means exactly that.
        degrees at ff, -40 C (0.75 pF 64.7, none 41.7; Design failures, section Lead capacitor
        against the nine-unit R2).
      - loop at ff, -40 C on the schematic before the op-amp was redrawn: 69.4 degrees. pm_a1 and
-       pm_a1_ff_temps in sign-off, extracted: A1 at 69.1, 71.4 and 66.1 degrees at tt, ss and ff, and 66.6 at ff, -40 C (CI at commit b60b497). The closed-loop figure of A1 in the whole
-       drawn macro is not run yet, because the top level is not drawn.
+       pm_a1_ff_temps in sign-off with every block extracted: A1 at 70.6, 72.9 and 67.7 degrees at
+       tt, ss and ff, and 68.2 at ff, -40 C (CI at commit d5a32d2). a1_peaking, a row of the
+       project's own on the whole macro's extraction (signoff/leeshift_macro.toml), judges A1 with
+       its real top-level wiring by the peaking of V1 over INN: 1.23, 1.10 and 1.32 dB at tt, ss
+       and ff against at most 2.5 dB (CI at commit d5a32d2).
    * - R28
      - serious
      - out_hold_leakage as first written could be met by a switch that never closes.
-     - The locked row prints only while OUT is held within 1 mV of REF.
-     - Not run yet: out_hold is not drawn, and its configuration is listed in signoff/pending.
+     - The locked row prints only while OUT is held within 1 mV of REF. Rows of the project's own
+       give the held level, the on-resistance and the leakage from OUT to REF with PD low.
+     - signoff/out_hold.toml on the extracted out_hold (CI at commit d5a32d2): out_hold_leakage
+       2.6 pA at ff while OUT is held; held level -0.50 mV at ss, -40 C and -0.49 mV at ff, 85 C;
+       on-resistance 5.44 kOhm at ss; OUT-to-REF leakage with PD low 0.43 and 2.3 pA at 0.34 and
+       1.46 V at ff, 85 C. A switch that never closes was not planted as a fault.
    * - R29
      - serious
      - The planted circuit faults patch cells/bias.spice and cells/rnet.spice, which the benches
        stop reading once those blocks are drawn.
-     - Plant each slip in the schematic and in the layout script together, with
-       ``build = "make -B layout"``.
-     - Not run yet: bias and rnet are not drawn, so both faults still patch the schematic, which
-       the benches simulate. They are caught today (faults check of signoff/leeshift.toml:
-       startup_never_fires by function_tt, lead_cap_across_r3 by pm_a1, CI at commit b60b497), and ``make fault-model`` shows the rnet fault turning the model's figure from
-       +8.9 to -18.2 uV at tt.
+     - Each slip is planted in the schematic and in the layout script together, with
+       ``build = "make -B leaves"``, so LVS still matches and the extraction carries the slip.
+     - The faults check of signoff/leeshift.toml with every block extracted (CI at commit
+       d5a32d2): startup_never_fires caught by function_tt (53.5 mV at tt), lead_cap_across_r3 by
+       pm_a1 (40.9 to 47.7 degrees). signoff/bias.toml catches startup_never_fires by bias_start,
+       which prints no settling time at any corner. ``make fault-model`` (commit d5a32d2, both
+       cells extracted with the slip): the rnet fault turns the model's figure from -3.27 to
+       -29.11 uV at tt, and the transistors' from -3.33 to -29.03 uV.

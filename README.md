@@ -19,63 +19,96 @@ OUT = REF + 10 (INP - INN). Ru is 20 kOhm. Every resistor is nine equal res_high
 
 ## Results
 
-From the whole sign-off runs of CI on a clean clone on 2026-12-24 at commit b60b497 (`bash .ci/run` with an empty HOME, 627 s on 8 cores): `signoff run signoff/leeshift.toml` ended SIGNOFF PASS and `signoff run signoff/ncff_opamp.toml` SIGNOFF PASS. Both op-amp cells are drawn, so A1 and A2 are simulated from the netlists that Magic extracts from their layouts (devices and wiring capacitance). The bias, the resistor array rnet and out_hold are not drawn yet and are simulated from their schematics with estimated wire loads. signoff labels a row "on the schematic" while any block in it is a schematic, so every macro row below carries that label, although the op-amps in it are extracted.
+Every block is drawn. From the whole sign-off runs of CI on a clean clone on 2026-12-25 at commit d5a32d2 (`bash .ci/run` with an empty HOME, 820 s on 8 cores):
+
+| Configuration | What it simulates | Verdict |
+|---|---|---|
+| signoff/leeshift.toml | the macro with each block from its own extraction (devices and wiring capacitance, no wire resistance) and the wiring between blocks from the top level's schematic with estimated wire loads | SIGNOFF PASS |
+| signoff/leeshift_macro.toml | one extraction of the whole drawn macro, top-level wiring included | SIGNOFF PASS |
+| signoff/ncff_opamp.toml, bias.toml, rnet.toml, out_hold.toml | each drawn leaf alone, from its extraction | SIGNOFF PASS each |
+
+The specification's rows and the project's own, from the leaf extractions (signoff/leeshift.toml):
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | function_tt, worst input error (mV) | at most 6.75 | 0.293 | | | met |
 | function, worst input error (mV) | at most 6.75 | 0.293 | 0.333 | 0.396 | met |
-| gain_low, least chord gain | at least 9.85 | 9.960 | 9.960 | 9.939 | met |
+| gain_low, least chord gain | at least 9.85 | 9.961 | 9.960 | 9.939 | met |
 | gain_high, greatest chord gain | at most 10.15 | 9.965 | 9.963 | 9.950 | met |
-| offset, mean +- 3 sigma of 50 samples (mV) | within +-6 | -4.21 to 3.46 | | | met |
-| pm_a1, A1 phase margin (deg) | at least 55 | 69.1 | 71.4 | 66.1 | met |
-| pm_a2, A2 phase margin (deg) | at least 55 | 78.8 | 79.1 | 79.7 | met |
-| emi_dc_shift, input-referred (mV) | within +-10 | 0.0082 | 0.0067 | 0.0136 | met |
-| supply_current (uA) | at most 360 | 304.0 | | | met |
-| powerdown_current (uA) | at most 1 | | | 0.137 | met |
-| wake, vstep = +50 / -50 mV (us) | at most 20 | 3.66 / 2.78 | 5.74 / 7.78 | 2.95 / 4.12 | met |
-| startup_time, 1 us and 1 ms ramps (us) | at most 20 | 4.32 and 0 | 8.43 and 0 | 3.87 and 0 | met |
+| offset, mean +- 3 sigma of 50 samples (mV) | within +-6 | -3.51 to 3.39 | | | met |
+| pm_a1, A1 phase margin (deg) | at least 55 | 70.6 | 72.9 | 67.7 | met |
+| pm_a2, A2 phase margin (deg) | at least 55 | 77.8 | 78.2 | 78.5 | met |
+| emi_dc_shift, input-referred (mV) | within +-10 | -0.0036 | -0.0039 | 0.0021 | met |
+| supply_current (uA) | at most 360 | 304.5 | | | met |
+| powerdown_current (uA) | at most 1 | | | 0.138 | met |
+| wake, vstep = +50 / -50 mV (us) | at most 20 | 3.89 / 4.61 | 6.22 / 8.25 | 3.07 / 4.82 | met |
+| startup_time, 1 us and 1 ms ramps (us) | at most 20 | 4.56 and 0 | 8.76 and 0 | 4.03 and 0 | met |
 | startup_level (mV) | within +-50 | -2.93 | -3.33 | -3.96 | met |
-| model_agreement (dB) | within +-3 | +0.67 | +2.13 | +0.54 | met |
-| pm_a1_ff_temps, A1 margin at ff, -40 and 85 C (deg) | at least 55 | | | 66.6 and 66.1 | met (own row) |
-| emi_bridge, bridge fed from the disturbed VDD (mV) | within +-10 | -0.706 | -0.607 | -0.763 | met (own row) |
-| emi_bridge_mismatch, 20 samples at ss (mV) | within +-10 | | -0.812 to -0.275 | | met (own row) |
-| emi_bridge_a1 / _a2, each op-amp's own shift (mV) | within +-5 | 0.877 / 0.171 | 1.299 / 0.692 | 0.563 / -0.200 | met (own rows) |
-| emirr, 100 mV peak at INP alone (dB) | at least 30 | 36.9 | 33.2 | 41.3 | met (own row) |
-| overload, INP at VDD for 20 us (us) | at most 20 | 8.81 | 12.61 | 7.10 | met (own row) |
-| bandwidth, stretch (MHz) | at least 1 | 3.35 | 2.76 | 3.64 | met, stretch |
-| cmrr, stretch, 50 samples (dB) | at least 80 | 64.8 to 73.8 | | | missed, stretch |
+| model_agreement (dB) | within +-3 | -0.15 | +0.75 | +0.42 | met |
+| pm_a1_ff_temps, A1 margin at ff, -40 and 85 C (deg) | at least 55 | | | 68.2 and 67.7 | met (own row) |
+| emi_bridge, bridge fed from the disturbed VDD (mV) | within +-10 | -0.375 | -0.276 | -0.452 | met (own row) |
+| emi_bridge_mismatch, 20 samples at ss (mV) | within +-10 | | -0.482 to -0.056 | | met (own row) |
+| emi_bridge_a1 / _a2, each op-amp's own shift (mV) | within +-5 | 0.839 / 0.464 | 1.262 / 0.985 | 0.524 / 0.073 | met (own rows) |
+| emirr, 100 mV peak at INP alone (dB) | at least 30 | 36.7 | 33.1 | 41.0 | met (own row) |
+| overload, INP at VDD for 20 us (us) | at most 20 | 8.79 | 12.59 | 7.09 | met (own row) |
+| bandwidth, stretch (MHz) | at least 1 | 3.54 | 2.91 | 4.00 | met, stretch |
+| cmrr, stretch, 50 samples (dB) | at least 80 | 64.8 to 72.7 | | | missed, stretch |
 
-The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The rows marked "own" are the project's, for the application's stress cases. The common-mode range, which no row judges, is in the datasheet. The same benches at five crossings of the supply, temperature and passive ranges, and the review's limit cases, are in doc/verification.md. What is not built or not met yet is listed in signoff/pending, which CI prints: the CMRR stretch row (best attempt 72.8 dB on the schematic; 80 dB needs a trim) and the blocks not drawn yet. The datasheet, with every figure, its conditions and the run that made it, is [doc/datasheet.md](doc/datasheet.md).
+On one extraction of the whole macro (signoff/leeshift_macro.toml), where the wiring between the blocks is drawn too:
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| emi_dc_shift, input-referred (mV) | within +-10 | 0.0052 | 0.0052 | 0.0105 | met |
+| function, worst input error (mV) | at most 6.75 | 0.293 | 0.333 | 0.396 | met (own row) |
+| emi_bridge (mV) | within +-10 | -0.364 | -0.261 | -0.450 | met (own row) |
+| emi_bridge_a1 / _a2 (mV) | within +-5 | 0.866 / 0.502 | 1.297 / 1.036 | 0.542 / 0.092 | met (own rows) |
+| a1_peaking, V1 over INN above its 1 kHz value (dB) | at most 2.5 | 1.23 | 1.10 | 1.32 | met (own row) |
+
+The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The rows marked "own" are the project's, for the application's stress cases. The common-mode range, which no row judges, is in the datasheet. The same benches at five crossings of the supply, temperature and passive ranges, and the review's limit cases, are in doc/verification.md; those runs are older and simulate the op-amps extracted and the other blocks on the schematic.
+
+What is not built or not met yet is listed in signoff/pending, which CI prints: the CMRR stretch row (best attempt 72.8 dB on the schematic; 80 dB needs a trim) and the chopper-stabilized version, which is not built. Once every block was extracted, the macro's shift (-3.6 uV at ss) became 5 % of each op-amp's own, and the input pairs' second-order model missed model_agreement at ss by 1.9 dB. The model now averages every device's current over the carrier period (Design failures, section Model agreement at ss with every block extracted). The datasheet, with every figure, its conditions and the run that made it, is [doc/datasheet.md](doc/datasheet.md).
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy and must see fail:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| startup_never_fires | the start-up enable switch takes PD where it needs PDB | function_tt |
-| lead_cap_across_r3 | the lead capacitor wired across R3 instead of R2; it also turns the model's DC shift at tt from +8.9 to -18.2 uV | pm_a1 |
+| startup_never_fires (schematic and layout of bias) | the start-up enable switch takes PD where it needs PDB | function_tt; bias_start in signoff/bias.toml |
+| lead_cap_across_r3 (schematic and layout of rnet) | the lead capacitor wired across R3 instead of R2; it also turns the DC shift at tt from -3.3 to -29.0 uV on transistors and from -3.3 to -29.1 uV in the model | pm_a1 |
 | dummy_gates_on_tail_a1, dummy_gates_on_tail_a2 (drawn op-amp) | the input pairs' dummies drawn with gate, source and drain on the tail, as on the first cut; LVS drops them and still matches | emi_bridge_a1 and emi_bridge_a2, each op-amp's own bridge shift |
 | cn1_bottom_plate_on_vss (drawn op-amp, signoff/ncff_opamp.toml) | Cn1's bottom plate drawn to VSS | lvs |
+| feedback_pads_swapped (top level, signoff/leeshift_macro.toml) | A1's feedback track landed on the array's V1 pad and A1's output on FB1 | lvs of the whole macro |
 
-In the same CI run: startup_never_fires gave 53.5 mV of input error at tt, lead_cap_across_r3 took A1 to 38.5 to 45.8 degrees, and dummy_gates_on_tail raised A1's own bridge shift to 7.86 to 12.66 mV and A2's to 6.76 to 10.63 mV; each was caught. cn1_bottom_plate_on_vss was caught by lvs.
+Each circuit fault is planted in the cell's schematic and in its layout script together, so LVS still matches and the extraction carries the slip. In the same CI run: startup_never_fires gave 53.5 mV of input error at tt and no settled bias current at any corner, lead_cap_across_r3 took A1 to 40.9 to 47.7 degrees, and dummy_gates_on_tail raised A1's own bridge shift to 7.83 to 12.63 mV and A2's to 6.88 to 10.83 mV; each was caught. cn1_bottom_plate_on_vss and feedback_pads_swapped were caught by lvs.
 
 ## The model
 
-model/ is a Python package (numpy, scipy) that predicts the gain error, the offset spread, the input noise and the DC shift from supply ripple, with its parameters from block simulations at the same corner. The shift is the input pairs' second-order term, dVos = gp Re{It conj(Vd)} / (2 gm), for each op-amp from its own local phasors, and the macro's as A2's less A1's. The command bench `model` in the sign-off configuration runs the block simulations through the netlist that signoff hands it (the op-amp extracted), compares the model with its own emi transient less a run without the interferer, and prints model_agreement, each op-amp's term beside its transient shift, and the gain, offset and noise figures beside the macro's own. Model notes (doc/model.md) give the equations, the parameters, the results and what the model leaves out.
+model/ is a Python package (numpy, scipy) that predicts the gain error, the offset spread, the input noise and the DC shift from supply ripple, with its parameters from block simulations at the same corner. The shift is the sum over every MOSFET of the macro of its DC current's change over one carrier period at its own ripple phasors, dI = < I(V + Re{v exp(j theta)}) > - I(V), each taken from a run of that device alone and fed through the macro's own DC network. The input pairs' second-order term, dVos = gp Re{It conj(Vd)} / (2 gm), is printed beside it as a check on the mechanism. The command bench `model` in the sign-off configuration runs the block simulations through the netlist that signoff hands it (every block extracted), compares the model with its own emi transient less a run without the interferer, and prints model_agreement, each op-amp's term beside its transient shift, and the gain, offset and noise figures beside the macro's own. Model notes (doc/model.md) give the equations, the parameters, the results and what the model leaves out.
 
-The drawn op-amp: layout/ncff_opamp.py draws both cells, ncff_opamp (A1, B = 4) and ncff_opamp_b7 (A2, B = 7), each 90.8 x 163.47 um (14843 um2). The input pairs' dummies sit on their own diffusion with gate, source and drain on VSS, so none of them loads a tail. From `signoff run signoff/ncff_opamp.toml` in CI (commit b60b497):
+## Layout
 
-| Check | Result |
-|---|---|
-| drc, the kit's KLayout and Magic decks | no violation in either cell (density and antenna rules are not run) |
-| lvs, netgen against cells/ncff_opamp.spice and cells/ncff_opamp_b7.spice | 41 devices and 8 ports match in each cell |
-| opamp_pm, ncff_opamp in A1's loop, at least 55 deg | 68.5, 71.2 and 65.2 deg at tt, ss and ff, extracted |
-| opamp_pm_a2, ncff_opamp_b7 in A2's loop, at least 55 deg (the project's own row) | 81.4, 81.7 and 82.1 deg at tt, ss and ff, extracted |
-| planted fault, Cn1's bottom plate on VSS | caught by lvs |
+Every cell is drawn by a short klayout.db script of its own in layout/, and layout/devices.py holds the finger array, tap ring, MIM plate, via stack and poly resistor that they share. layout/leeshift.py places the leaves and writes the macro's LEF. The macro is 369.15 x 363.815 um (134302 um2). A1 and A2 sit at the left and right edges as mirror images about the macro's vertical axis, rnet lies on that axis between them with its feedback pads toward each op-amp, and the bias and out_hold sit under it. VDD and VSS run as met5 straps across the macro with via stacks into every block and met4 stubs to their pins, and every pin is a met4 rectangle on the macro's edge (pin table in the datasheet).
 
-The rest of the macro (bias, rnet, out_hold and the top level) is not drawn yet, so the macro's area and its LEF are not known yet; each such block is listed in signoff/pending.
+| Cell | Script | Size (um) | Drawn as |
+|---|---|---|---|
+| ncff_opamp (A1, B = 4), ncff_opamp_b7 (A2, B = 7) | layout/ncff_opamp.py | 90.8 x 163.47 | input pairs as common-centroid arrays with dummies on their own diffusion tied to VSS, so none loads a tail; Cn1 as three MIM plates |
+| rnet | layout/rnet.py | 134.96 x 247.675 | 36 equal res_high_po units in one row, R1 to R4 interleaved common-centroid, a dummy at each end, each unit with the same heads and wiring; C1 and the lead capacitor as MIM plates |
+| bias | layout/bias.py | 134.55 x 84.54 | the NMOS pair as a common-centroid array, the PMOS mirror interdigitated with its IB1 and IB2 outputs, the source resistor, start-up and PD inverters, in guard rings |
+| out_hold | layout/out_hold.py | 12.0 x 19.96 | the transmission gate with its ties |
+| leeshift | layout/leeshift.py | 369.15 x 363.815 | the top level, with macro/leeshift.lef |
 
-![ncff_opamp layout](doc/ncff_opamp_layout.png) ![ncff_opamp_b7 layout](doc/ncff_opamp_b7_layout.png)
+From the same CI run, each on its extraction:
+
+| Configuration | Checks | Rows |
+|---|---|---|
+| ncff_opamp | drc clean, lvs 41 devices and 8 ports in each cell | opamp_pm 68.5, 71.3 and 65.2 deg at tt, ss and ff; opamp_pm_a2 (own) 81.9, 82.1 and 82.6 deg |
+| rnet | drc clean, lvs 43 devices and 6 ports | rnet_gain 9.991 to 10.011 over 50 mismatch samples at tt, against 9.85 to 10.15 |
+| bias | drc clean, lvs 32 devices and 7 ports | bias_start 3.46, 3.89 and 3.10 us at tt, ss and ff, against 20 us and the wake budget's 5 us (own row) |
+| out_hold | drc clean, lvs 2 devices and 6 ports | out_hold_leakage 2.6 pA at ff while OUT is held within 1 mV of REF; held level -0.50 and -0.49 mV at ss and ff, on-resistance 5.44 kOhm at ss, OUT-to-REF leakage with PD low 0.43 and 2.3 pA at 0.34 and 1.46 V (own rows) |
+| leeshift_macro | drc clean, lvs 159 devices and 7 ports, lef (size, pins, cover) and rebuilt (the committed LEF equals the one drawn) | the whole macro's rows above |
+
+DRC runs the kit's KLayout and Magic decks without the density and antenna rules. Extraction gives devices and wiring capacitance (5148 fF in the whole macro) and no wire resistance.
+
+![leeshift layout](doc/leeshift_layout.png)
 
 ## Ports
 
@@ -90,7 +123,7 @@ The rest of the macro (bias, rnet, out_hold and the top level) is not drawn yet,
 
 ## Running it
 
-The project needs ngspice 45, Magic, Netgen, KLayout's Python module, the SKY130 kit under PDK_ROOT, Python 3.11, and `signoff`, the sign-off command installed on this machine. signoff runs every bench at the three corners and under mismatch, checks the drawn op-amp with the kit's DRC decks and netgen, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off.
+The project needs ngspice 45, Magic, Netgen, KLayout's Python module, the SKY130 kit under PDK_ROOT, Python 3.11, and `signoff`, the sign-off command installed on this machine. signoff runs every bench at the three corners and under mismatch, checks every drawn cell and the whole macro with the kit's DRC decks and netgen, checks the committed LEF, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off.
 
 The function bench at the typical corner (the macro doing its job):
 
@@ -100,7 +133,7 @@ The input common-mode range, which no row judges (`--corner ss` or `ff` for the 
 
     signoff sim signoff/leeshift.toml cm_range --corner tt
 
-The tests, which first build build/venv from requirements.txt and draw both op-amp cells into build/gds, then run the measurement code's pytest suite, the whole sign-off run of each configuration in signoff/, and print the open items:
+The tests, which first build build/venv from requirements.txt and draw every cell and the top level into build/gds, then run the measurement code's pytest suite, the whole sign-off run of each configuration in signoff/, and print the open items:
 
     make test
 
@@ -110,8 +143,9 @@ Other targets:
 
 | Target | Does |
 |---|---|
-| `make layout` | draws build/gds/ncff_opamp.gds and build/gds/ncff_opamp_b7.gds with layout/ncff_opamp.py (KLayout's Python, from PYTHON_EXE) |
-| `make layout-png` | renders doc/ncff_opamp_layout.png and doc/ncff_opamp_b7_layout.png from them |
+| `make layout` | draws every leaf and the top level into build/gds with the scripts in layout/ (KLayout's Python, from PYTHON_EXE), and the macro's LEF into build/lef |
+| `make lef` | copies the LEF just drawn over macro/leeshift.lef, the committed view that the leeshift_macro configuration holds equal to it |
+| `make layout-png` | renders doc/leeshift_layout.png, doc/ncff_opamp_layout.png and doc/ncff_opamp_b7_layout.png |
 | `make crossings` | function, dcgain, loop, wake, startup, supply, emi, emi_bridge, emirr and overload at five crossings of the ranges (design/crossings.toml), table in build/crossings.md |
 | `make limit-cases` | the design review's limit cases (design/limit_cases.toml), table in build/limit_cases.md |
 | `make headroom` | vds - vdsat of every device at the ripple trough |
@@ -119,6 +153,7 @@ Other targets:
 | `make sweep-frequency` | the model's DC shift and PSRR from 1 MHz to 1 GHz at tt, ss and ff, emi transient points at 1, 13.56 and 100 MHz at tt, CSVs in build/model |
 | `make sweep-amplitude` | the model's DC shift from 10 mV to 1 V peak at 13.56 MHz, transient points at 0.1, 0.4 and 1 V at tt |
 | `make fault-model` | the model bench with and without the planted fault lead_cap_across_r3, at tt, ss and ff |
+| `PYTHONPATH=. python3 design/second_order.py RUN` | the second-order term alone of every MOSFET's supply rectification, fed through the macro's DC network, from the model bench's run folder at one corner |
 | `make mechanism` | the emi bench on schematic variants of the op-amp (quiet driver loop, ideal tail, capacitance on OUT) |
 | `make datasheet-runs` | the swing and slew benches at tt, ss and ff |
 | `make plots` | the datasheet's plots, from the last sign-off run and build/model |
@@ -130,11 +165,12 @@ These runs are outside CI. The crossing and limit-case runs fail if a run fails,
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a block: ncff_opamp, ncff_opamp_b7, bias, rnet, out_hold, and the top level leeshift |
-| layout/ | the klayout.db script that draws ncff_opamp and ncff_opamp_b7, and its renderer |
+| layout/ | one klayout.db script a cell (ncff_opamp.py draws both op-amps, rnet.py, bias.py, out_hold.py, and leeshift.py the top level with its LEF), the shared device helpers in devices.py, and the renderer |
+| macro/ | the macro's integration views: leeshift.lef, written by layout/leeshift.py, and the Verilog stub leeshift.v |
 | benches/ | one ngspice deck a bench, around benches/macro_fixture.inc (the bench conditions) |
 | measure/ | the measurement code that the benches' post scripts run |
 | model/ | the model and its command bench, with its block decks in benches/model/ |
 | tests/ | its tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |
 | design/ | design decks: device sweeps, block harnesses, the headroom run, the crossing and limit-case configurations, the op-amp's design notes and the CMRR attempts |
-| doc/ | the design review table, design failures, verification notes, device sweeps, the layout picture |
+| doc/ | the datasheet, the design review table, design failures, verification notes, model notes, device sweeps, the layout pictures |
 | signoff/ | the sign-off configurations, the locked limits and the open items |

@@ -5,10 +5,11 @@ leeshift is a hard-macro instrumentation amplifier on SKY130 with a gain of 10, 
 It is a two-op-amp instrumentation amplifier, OUT = REF + 10 (INP - INN). Both op-amps use no-capacitor feedforward compensation, so the supply ripple has no Miller path to the output. The gain is set by a count of 36 equal 20 kOhm res_high_po units, nine to each resistor. A2 is the same op-amp as A1 with a larger feedforward output ratio, for bandwidth. A beta-multiplier bias with a start-up circuit feeds both op-amps, and in power-down a switch holds OUT at REF.
 
 - PDK: sky130A, 1.8 V devices (standard and low-threshold), res_high_po resistors and MIM capacitors
-- Closed-loop bandwidth: 2.76 MHz at least (ss)
+- Closed-loop bandwidth: 2.91 MHz at least (ss)
 - Supply: 1.62 to 1.98 V, one domain
 - Temperature: -40 to 85 C
-- Supply current: 304.0 uA typical, 0.14 uA in power-down at ff
+- Supply current: 304.5 uA typical, 0.14 uA in power-down at ff
+- Hard macro: 369.15 x 363.815 um (0.134 mm2), pins on met4 at the edges, LEF and Verilog stub in macro/
 
 ## Pins
 
@@ -21,6 +22,20 @@ It is a two-op-amp instrumentation amplifier, OUT = REF + 10 (INP - INN). Both o
 | REF | signal | input | 0.9 V | output reference |
 | OUT | signal | output | REF + 10 (INP - INN), load 10 MOhm parallel 10 pF | output, held at REF while PD is high |
 | PD | signal | input | 0 or VDD | power-down, active high |
+
+The macro is 369.15 x 363.815 um. Every pin is a met4 rectangle on the macro's edge, 1 um deep, with the origin at the lower left corner. From the LEF (macro/leeshift.lef, written by layout/leeshift.py):
+
+| Pin | Edge | Position along the edge (um) | Width (um) |
+|---|---|---|---|
+| VDD | left and right | y = 117.4 to 120.6 | 3.2 |
+| VSS | left and right | y = 10.4 to 13.6 | 3.2 |
+| INN | left | y = 21.9 to 22.9 | 1.0 |
+| INP | right | y = 21.9 to 22.9 | 1.0 |
+| OUT | right | y = 103.5 to 104.5 | 1.0 |
+| PD | bottom | x = 196.725 to 197.725 | 1.0 |
+| REF | bottom | x = 245.35 to 246.35 | 1.0 |
+
+The LEF blocks li1 over the whole macro and met1 to met5 inside the 1 um pin strip, so no wire of the integrator's may cross it. macro/leeshift.v is a Verilog stub of the pins with the supplies, for the integrator's netlist.
 
 ## Default conditions
 
@@ -47,56 +62,71 @@ The corners are those of the specification:
 
 ## Where the figures come from
 
-Each figure names one of the runs below. The op-amps are drawn, and every macro run simulates A1 and A2 from the netlists that Magic extracts from their layouts (devices and wiring capacitance, no wire resistance). The bias, the resistor array and the output hold are not drawn yet and are simulated from their schematics with estimated wire loads. signoff labels a row "on the schematic" while any block in it is a schematic, so the macro figures carry that label although the op-amps in them are extracted. The tables write this netlist as "schematic, op-amps extracted".
+Each figure names one of the runs below. Every block is drawn. Run A simulates each block from the netlist that Magic extracts from its own layout (devices and wiring capacitance, no wire resistance), with the wiring between the blocks from the top level's schematic and its estimated wire loads (benches/top_wire_loads.spice). Run I simulates one extraction of the whole macro, so the wiring between the blocks is drawn and extracted too. The tables write these netlists as "leaves extracted" and "macro extracted". The older runs C to G were made before the bias, rnet and out_hold were drawn, and simulate the op-amps extracted and the other blocks on the schematic with estimated wire loads ("schematic, op-amps extracted"). Between those runs and run A the cells lost only their wire-load estimates (the top level's move into the benches' copy of it), and the layouts of the other blocks were drawn.
 
 | Run | Date | Commit | Netlist | Gives |
 |---|---|---|---|---|
-| A, sign-off run of the macro in CI on a clean clone (`bash .ci/run`) | 2026-12-24 | b60b497 | schematic, op-amps extracted | every specification row and the project's own rows, the sample figures, the gain curve, the wake waveforms, and the model bench (model_agreement, noise, the model's gain and offset, PSRR at 13.56 MHz) |
-| B, sign-off run of the op-amp cells in the same CI run | 2026-12-24 | b60b497 | extracted | DRC, LVS, each op-amp's phase margin in its own loop |
+| A, sign-off run of the macro in CI on a clean clone (`bash .ci/run`) | 2026-12-25 | d5a32d2 | leaves extracted | every specification row and the project's own rows, the sample figures, and the model bench (model_agreement, noise, the model's gain and offset) |
+| B, sign-off run of the op-amp cells in the same CI run | 2026-12-25 | d5a32d2 | extracted | DRC, LVS, each op-amp's phase margin in its own loop |
+| H, sign-off runs of bias, rnet and out_hold in the same CI run | 2026-12-25 | d5a32d2 | extracted | DRC, LVS, the bias start-up time, the array's gain under mismatch, the output hold's leakage and on-resistance |
+| I, sign-off run of the whole drawn macro in the same CI run (signoff/leeshift_macro.toml) | 2026-12-25 | d5a32d2 | macro extracted | DRC, LVS, the LEF, the locked emi row and the project's own rows on the whole macro |
 | C, limit-case runs (`make limit-cases`) | 2026-12-24 | 50c937d, with the limit cases' rnet variants written from the 20 kOhm array | schematic, op-amps extracted | DC shift over the input range, the bridge case's measurability and its samples at tt |
 | D, datasheet runs (`make datasheet-runs`) | 2026-12-24 | 50c937d | schematic, op-amps extracted | output swing, slew rate |
 | E, cm_range bench by `signoff sim` at tt, ss and ff | 2026-12-24 | 50c937d | schematic, op-amps extracted | input common-mode range |
 | F, crossing runs (`make crossings`) | 2026-12-24 | b60b497 | schematic, op-amps extracted | the rows at five crossings of the supply, temperature and passive ranges |
 | G, the model's sweeps (`make sweep-frequency`, `make sweep-amplitude`) | 2026-12-24 | 50c937d | model, with emi transient points on the schematic, op-amps extracted | DC shift and PSRR against frequency, DC shift against amplitude |
 
-Between 50c937d and b60b497 no cell or layout script changed. The startup bench now holds its step to 100 ns, which no run of C, D, E or G uses, and the CMRR attempts' copies, the limit cases' rnet variants, the layout pictures and documents changed.
+The plots are from the sign-off run at commit b60b497 and from run G, on the schematic with the op-amps extracted, and were not drawn again on run A.
 
 ## Specification rows at every corner
 
-The whole sign-off run of the macro (run A) ended SIGNOFF PASS. Every row is met on the schematic, in signoff's sense above, and the bandwidth stretch row too; the CMRR stretch row is missed and listed as open. A cell that reads "not set" is a corner at which the specification does not set the row. The stretch rows are printed and gate nothing.
+The whole sign-off run of the macro (run A) ended SIGNOFF PASS. Every row is met on the leaf extractions. The bandwidth stretch row is met, and the CMRR stretch row is missed and listed as open. A cell that reads "not set" is a corner at which the specification does not set the row. The stretch rows are printed and gate nothing.
 
 | Row | Conditions | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| function_tt, worst input error (mV) | after power-on and PD release, vid held at -50, -25, 0, 25 and 50 mV, abs(OUT - REF - 10 vid)/10 | at most 6.75 | 0.293 | not set | not set | met on the schematic |
-| function, worst input error (mV) | as function_tt | at most 6.75 | 0.293 | 0.333 | 0.396 | met on the schematic |
-| gain_low, least chord gain | (OUT(vid) - OUT(0))/vid, vid = +-10, +-25, +-50 mV | at least 9.85 | 9.960 | 9.960 | 9.939 | met on the schematic |
-| gain_high, greatest chord gain | as gain_low | at most 10.15 | 9.965 | 9.963 | 9.950 | met on the schematic |
-| offset, mean +- 3 sigma (mV) | vid = 0, 50 mismatch samples | within +-6 | -4.21 to 3.46 | not set | not set | met on the schematic |
-| pm_a1, A1 phase margin (deg) | A1 in its own loop in the macro | at least 55 | 69.1 | 71.4 | 66.1 | met on the schematic |
-| pm_a2, A2 phase margin (deg) | A2 in its own loop in the macro | at least 55 | 78.8 | 79.1 | 79.7 | met on the schematic |
-| emi_dc_shift, input-referred (mV) | 200 mV peak at 13.56 MHz on the VDD pin, vid = 0 | within +-10 | 0.0082 | 0.0067 | 0.0136 | met on the schematic |
-| supply_current (uA) | PD low | at most 360 | 304.0 | not set | not set | met on the schematic |
-| powerdown_current (uA) | PD high | at most 1 | not set | not set | 0.137 | met on the schematic |
-| wake, vid = +50 / -50 mV (us) | PD release until OUT stays within 1 % of its step | at most 20 | 3.66 / 2.78 | 5.74 / 7.78 | 2.95 / 4.12 | met on the schematic |
-| startup_time, 1 us / 1 ms ramp (us) | VDD ramp from 0, PD low, vid = 50 mV, from the ramp's end | at most 20 | 4.32 / 0 | 8.43 / 0 | 3.87 / 0 | met on the schematic |
-| startup_level, 1 us / 1 ms ramp (mV) | final OUT - (REF + 0.5 V) | within +-50 | -2.93 / -2.93 | -3.33 / -3.33 | -3.96 / -3.96 | met on the schematic |
-| model_agreement (dB) | model against transistors, DC shift at 200 mV, 13.56 MHz | within +-3 | +0.67 | +2.13 | +0.54 | met on the schematic |
-| bandwidth, stretch (MHz) | closed-loop -3 dB | at least 1 | 3.35 | 2.76 | 3.64 | met on the schematic, stretch |
-| cmrr, stretch (dB) | 100 Hz, every one of 50 mismatch samples | at least 80 | 64.8 to 73.8 | not set | not set | missed on the schematic, stretch |
+| function_tt, worst input error (mV) | after power-on and PD release, vid held at -50, -25, 0, 25 and 50 mV, abs(OUT - REF - 10 vid)/10 | at most 6.75 | 0.293 | not set | not set | met |
+| function, worst input error (mV) | as function_tt | at most 6.75 | 0.293 | 0.333 | 0.396 | met |
+| gain_low, least chord gain | (OUT(vid) - OUT(0))/vid, vid = +-10, +-25, +-50 mV | at least 9.85 | 9.961 | 9.960 | 9.939 | met |
+| gain_high, greatest chord gain | as gain_low | at most 10.15 | 9.965 | 9.963 | 9.950 | met |
+| offset, mean +- 3 sigma (mV) | vid = 0, 50 mismatch samples | within +-6 | -3.51 to 3.39 | not set | not set | met |
+| pm_a1, A1 phase margin (deg) | A1 in its own loop in the macro | at least 55 | 70.6 | 72.9 | 67.7 | met |
+| pm_a2, A2 phase margin (deg) | A2 in its own loop in the macro | at least 55 | 77.8 | 78.2 | 78.5 | met |
+| emi_dc_shift, input-referred (mV) | 200 mV peak at 13.56 MHz on the VDD pin, vid = 0 | within +-10 | -0.0036 | -0.0039 | 0.0021 | met |
+| supply_current (uA) | PD low | at most 360 | 304.5 | not set | not set | met |
+| powerdown_current (uA) | PD high | at most 1 | not set | not set | 0.138 | met |
+| wake, vid = +50 / -50 mV (us) | PD release until OUT stays within 1 % of its step | at most 20 | 3.89 / 4.61 | 6.22 / 8.25 | 3.07 / 4.82 | met |
+| startup_time, 1 us / 1 ms ramp (us) | VDD ramp from 0, PD low, vid = 50 mV, from the ramp's end | at most 20 | 4.56 / 0 | 8.76 / 0 | 4.03 / 0 | met |
+| startup_level, 1 us / 1 ms ramp (mV) | final OUT - (REF + 0.5 V) | within +-50 | -2.93 / -2.93 | -3.33 / -3.33 | -3.96 / -3.96 | met |
+| model_agreement (dB) | model against transistors, DC shift at 200 mV, 13.56 MHz | within +-3 | -0.15 | +0.75 | +0.42 | met |
+| bandwidth, stretch (MHz) | closed-loop -3 dB | at least 1 | 3.54 | 2.91 | 4.00 | met, stretch |
+| cmrr, stretch (dB) | 100 Hz, every one of 50 mismatch samples | at least 80 | 64.8 to 72.7 | not set | not set | missed, stretch |
 
-The project's own rows, for the application's stress cases and A1's worst temperature:
+On the whole macro's extraction (run I) the locked emi row gives 0.0052, 0.0052 and 0.0105 mV at tt, ss and ff, within +-10 mV.
+
+The project's own rows, for the application's stress cases and A1's worst temperature (run A, leaves extracted):
 
 | Row | Conditions | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| pm_a1_ff_temps (deg) | ff process, 1.98 V, R and C low, at -40 and 85 C | at least 55 | | | 66.6 and 66.1 | met on the schematic |
-| emi_bridge (mV) | as emi_dc_shift, with the bridge (four 5 kOhm arms) fed from the disturbed VDD pin | within +-10 | -0.706 | -0.607 | -0.763 | met on the schematic |
-| emi_bridge_mismatch (mV) | as emi_bridge, every one of 20 mismatch samples at ss | within +-10 | | -0.812 to -0.275 | | met on the schematic |
-| emi_bridge_a1, A1's own shift (mV) | as emi_bridge | within +-5 | 0.877 | 1.299 | 0.563 | met on the schematic |
-| emi_bridge_a2, A2's own shift (mV) | as emi_bridge | within +-5 | 0.171 | 0.692 | -0.200 | met on the schematic |
-| emirr (dB) | 100 mV peak at 13.56 MHz at the INP pin alone, through its 5 kOhm arm | at least 30 | 36.9 | 33.2 | 41.3 | met on the schematic |
-| overload (us) | INP at VDD for 20 us, then vid = +50 mV; until OUT stays within 5 mV of its final value | at most 20 | 8.81 | 12.61 | 7.10 | met on the schematic |
+| pm_a1_ff_temps (deg) | ff process, 1.98 V, R and C low, at -40 and 85 C | at least 55 | | | 68.2 and 67.7 | met |
+| emi_bridge (mV) | as emi_dc_shift, with the bridge (four 5 kOhm arms) fed from the disturbed VDD pin | within +-10 | -0.375 | -0.276 | -0.452 | met |
+| emi_bridge_mismatch (mV) | as emi_bridge, every one of 20 mismatch samples at ss | within +-10 | | -0.482 to -0.056 | | met |
+| emi_bridge_a1, A1's own shift (mV) | as emi_bridge | within +-5 | 0.839 | 1.262 | 0.524 | met |
+| emi_bridge_a2, A2's own shift (mV) | as emi_bridge | within +-5 | 0.464 | 0.985 | 0.073 | met |
+| emirr (dB) | 100 mV peak at 13.56 MHz at the INP pin alone, through its 5 kOhm arm | at least 30 | 36.7 | 33.1 | 41.0 | met |
+| overload (us) | INP at VDD for 20 us, then vid = +50 mV; until OUT stays within 5 mV of its final value | at most 20 | 8.79 | 12.59 | 7.09 | met |
 
-Every figure in these tables is from run A, on the schematic with the op-amps extracted; model_agreement is the model bench in the same run, against the bench's own emi transient with and without the interferer on the same netlist. The model's own figures are in Model notes, section Results. The rows are also met at five crossings of the supply, temperature and passive ranges (run F, Verification notes, section Crossings).
+And on the whole macro's extraction (run I):
+
+| Row | Conditions | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| function (mV) | as function | at most 6.75 | 0.293 | 0.333 | 0.396 | met |
+| emi_bridge (mV) | as emi_bridge | within +-10 | -0.364 | -0.261 | -0.450 | met |
+| emi_bridge_a1 / _a2 (mV) | as emi_bridge | within +-5 | 0.866 / 0.502 | 1.297 / 1.036 | 0.542 / 0.092 | met |
+| a1_peaking (dB) | greatest gain of V1 over the INN pin above its 1 kHz value, AC | at most 2.5 | 1.23 | 1.10 | 1.32 | met |
+
+The flat extraction makes A1's output and V1 one net, so A1's loop cannot be broken there, and a1_peaking judges A1 with its real top-level wiring instead. On the leaf configuration A1 peaks 1.1 to 1.4 dB with 66 to 71 degrees of margin, and 4.5 dB at ff with 40 degrees once the lead capacitor is removed.
+
+model_agreement is the model bench in run A, against the bench's own emi transient with and without the interferer on the same netlist. The model's own figures are in Model notes, section Results. The rows were also met at five crossings of the supply, temperature and passive ranges in run F, before the leaves were drawn (Verification notes, section Crossings).
 
 ## Electrical characteristics
 
@@ -104,62 +134,72 @@ Minimum and maximum are over tt, ss and ff, and typical is tt, unless the condit
 
 | Parameter | Conditions | Limit | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|---|
-| Chord gain | vid = +-10 to +-50 mV | 9.85 to 10.15 | 9.939 | 9.960 to 9.965 | 9.965 | V/V | schematic, op-amps extracted | A |
-| Gain at low frequency | AC | | 19.954 | 19.969 | 19.969 | dB | schematic, op-amps extracted | A |
-| Worst input error | vid = -50 to 50 mV, five levels | at most 6.75 | 0.293 | 0.293 | 0.396 | mV | schematic, op-amps extracted | A |
-| Input offset, mean and sigma | vid = 0, 50 samples at tt | | | -0.37 and 1.28 | | mV | schematic, op-amps extracted | A |
-| Input offset, samples | as above | | -2.61 | | 2.42 | mV | schematic, op-amps extracted | A |
-| CMRR | 100 Hz, 50 samples at tt | at least 80, stretch | 64.8 | 68.2 (mean) | 73.8 | dB | schematic, op-amps extracted | A |
-| -3 dB bandwidth | | at least 1, stretch | 2.76 | 3.35 | 3.64 | MHz | schematic, op-amps extracted | A |
-| Gain at 1 MHz, below its low-frequency value | | | 2.14 | 2.20 | 2.28 | dB | schematic, op-amps extracted | A |
-| A1 phase margin | | at least 55 | 66.1 | 69.1 | 71.4 | deg | schematic, op-amps extracted | A |
-| A1 loop crossover | | | 5.71 | 7.26 | 9.26 | MHz | schematic, op-amps extracted | A |
-| A1 DC loop gain | | | 58.3 | 62.1 | 62.1 | dB | schematic, op-amps extracted | A |
-| A2 phase margin | | at least 55 | 78.8 | 78.8 | 79.7 | deg | schematic, op-amps extracted | A |
-| A2 loop crossover | | | 1.65 | 1.99 | 2.36 | MHz | schematic, op-amps extracted | A |
-| A2 DC loop gain | | | 47.1 | 50.4 | 50.4 | dB | schematic, op-amps extracted | A |
-| ncff_opamp alone in A1's loop, phase margin | own harness | at least 55 | 65.2 | 68.5 | 71.2 | deg | extracted | B |
-| ncff_opamp_b7 alone in A2's loop, phase margin | own harness | at least 55 | 81.4 | 81.4 | 82.1 | deg | extracted | B |
-| Supply current | PD low, at ss from the loop bench's operating point | at most 360 at tt | 237.7 | 304.0 | 389.1 | uA | schematic, op-amps extracted | A, D |
-| Power-down current | PD high, tt and ff (ss not run) | at most 1 at ff | | 0.0030 | 0.137 | uA | schematic, op-amps extracted | A |
-| Wake-up time | vid = +-50 mV | at most 20 | 2.78 | 2.78 to 3.66 | 7.78 | us | schematic, op-amps extracted | A |
-| Start-up time | 1 us VDD ramp | at most 20 | 3.87 | 4.32 | 8.43 | us | schematic, op-amps extracted | A |
-| Start-up level | 1 us and 1 ms ramps | within +-50 | -3.96 | -2.93 | -2.93 | mV | schematic, op-amps extracted | A |
-| Overload recovery | INP at VDD for 20 us | | 7.10 | 8.81 | 12.61 | us | schematic, op-amps extracted | A |
-| DC shift from VDD ripple | 200 mV peak, 13.56 MHz, vid = 0 | within +-10 | 0.0067 | 0.0082 | 0.0136 | mV | schematic, op-amps extracted | A |
-| A1's own shift | as above | | 0.0633 | 0.0775 | 0.0775 | mV | schematic, op-amps extracted | A |
-| A2's own shift | as above | | 0.0769 | 0.0857 | 0.0857 | mV | schematic, op-amps extracted | A |
+| Chord gain | vid = +-10 to +-50 mV | 9.85 to 10.15 | 9.939 | 9.961 to 9.965 | 9.965 | V/V | leaves extracted | A |
+| Gain at low frequency | AC | | 19.954 | 19.969 | 19.969 | dB | leaves extracted | A |
+| Gain set by the resistor array alone | (1 + R4/R3 + (R4/R3)(1 + R2/R1))/2, 50 samples at tt | 9.85 to 10.15 | 9.991 | | 10.011 | V/V | extracted | H |
+| Worst input error | vid = -50 to 50 mV, five levels | at most 6.75 | 0.293 | 0.293 | 0.396 | mV | leaves extracted | A |
+| Worst input error, whole macro | as above | at most 6.75 | 0.293 | 0.293 | 0.396 | mV | macro extracted | I |
+| Input offset, mean and sigma | vid = 0, 50 samples at tt | | | -0.06 and 1.15 | | mV | leaves extracted | A |
+| Input offset, samples | as above | | -3.19 | | 2.28 | mV | leaves extracted | A |
+| CMRR | 100 Hz, 50 samples at tt | at least 80, stretch | 64.8 | 67.8 (mean) | 72.7 | dB | leaves extracted | A |
+| -3 dB bandwidth | | at least 1, stretch | 2.91 | 3.54 | 4.00 | MHz | leaves extracted | A |
+| Gain at 1 MHz, below its low-frequency value | | | 2.07 | 2.12 | 2.18 | dB | leaves extracted | A |
+| A1 phase margin | | at least 55 | 67.7 | 70.6 | 72.9 | deg | leaves extracted | A |
+| A1 loop crossover | | | 5.56 | 7.07 | 9.00 | MHz | leaves extracted | A |
+| A1 DC loop gain | | | 58.3 | 62.1 | 62.1 | dB | leaves extracted | A |
+| A1 peaking, V1 over INN | AC, whole macro | | 1.10 | 1.23 | 1.32 | dB | macro extracted | I |
+| A2 phase margin | | at least 55 | 77.8 | 77.8 | 78.5 | deg | leaves extracted | A |
+| A2 loop crossover | | | 1.63 | 1.96 | 2.32 | MHz | leaves extracted | A |
+| A2 DC loop gain | | | 47.1 | 50.4 | 50.4 | dB | leaves extracted | A |
+| ncff_opamp alone in A1's loop, phase margin | own harness | at least 55 | 65.2 | 68.5 | 71.3 | deg | extracted | B |
+| ncff_opamp_b7 alone in A2's loop, phase margin | own harness | at least 55 | 81.9 | 81.9 | 82.6 | deg | extracted | B |
+| Supply current | PD low, at ss from the loop bench's operating point | at most 360 at tt | 237.9 | 304.5 | 389.9 | uA | leaves extracted | A |
+| Power-down current | PD high, tt and ff (ss not run) | at most 1 at ff | | 0.0030 | 0.138 | uA | leaves extracted | A |
+| Bias start-up | PD release until IB1 and IB2 stay within 2 % of final, bias alone | at most 20, 5 own | 3.10 | 3.46 | 3.89 | us | extracted | H |
+| Wake-up time | vid = +-50 mV | at most 20 | 3.07 | 3.89 to 4.61 | 8.25 | us | leaves extracted | A |
+| Start-up time | 1 us VDD ramp | at most 20 | 4.03 | 4.56 | 8.76 | us | leaves extracted | A |
+| Start-up level | 1 us and 1 ms ramps | within +-50 | -3.96 | -2.93 | -2.93 | mV | leaves extracted | A |
+| Overload recovery | INP at VDD for 20 us | | 7.09 | 8.79 | 12.59 | us | leaves extracted | A |
+| Output held in power-down | OUT - REF against the 10 MOhm load, ss -40 C and ff 85 C | within +-1 | -0.50 | | -0.49 | mV | extracted | H |
+| Output hold switch on-resistance | ss | at most 10, own | | 5.44 | | kOhm | extracted | H |
+| Output hold leakage into VDD | power-down, ff, while OUT is held | at most 1 uA | | 2.6 | | pA | extracted | H |
+| Output hold leakage, OUT to REF | PD low, ff 85 C, OUT at 0.34 and 1.46 V | at most 10 nA, own | 0.43 | | 2.3 | pA | extracted | H |
+| DC shift from VDD ripple | 200 mV peak, 13.56 MHz, vid = 0 | within +-10 | -0.0039 | -0.0036 | 0.0021 | mV | leaves extracted | A |
+| DC shift from VDD ripple, whole macro | as above | within +-10 | 0.0052 | 0.0052 | 0.0105 | mV | macro extracted | I |
+| A1's own shift | as above | | 0.0652 | 0.0794 | 0.0794 | mV | leaves extracted | A |
+| A2's own shift | as above | | 0.0673 | 0.0758 | 0.0758 | mV | leaves extracted | A |
 | DC shift over the input range | as above, vid = -50, 0 and +50 mV | within +-10 | -0.0798 | 0.0037 to 0.0082 | 0.0136 | mV | schematic, op-amps extracted | C |
-| DC shift, bridge fed from VDD | as above, four 5 kOhm arms on the VDD pin | within +-10 | -0.763 | -0.706 | -0.607 | mV | schematic, op-amps extracted | A |
-| EMIRR, INP alone | 100 mV peak at 13.56 MHz at the INP pin | | 33.2 | 36.9 | 41.3 | dB | schematic, op-amps extracted | A |
+| DC shift, bridge fed from VDD | as above, four 5 kOhm arms on the VDD pin | within +-10 | -0.452 | -0.375 | -0.276 | mV | leaves extracted | A |
+| DC shift, bridge fed from VDD, whole macro | as above | within +-10 | -0.450 | -0.364 | -0.261 | mV | macro extracted | I |
+| EMIRR, INP alone | 100 mV peak at 13.56 MHz at the INP pin | | 33.1 | 36.7 | 41.0 | dB | leaves extracted | A |
 | Input common mode where the gain holds | transient, vid = +-50 mV | | 0.45 to 1.38 (ss) | 0.36 to 1.62 | 0.35 to 1.73 (ff) | V | schematic, op-amps extracted | E |
 | Linear output range, low end | incremental gain 90 % of its mid value | | 0.064 | 0.082 | 0.121 | V | schematic, op-amps extracted | D |
 | Linear output range, high end | as above | | 1.550 | 1.716 | 1.874 | V | schematic, op-amps extracted | D |
 | Output slew rate, rising | steepest slope, vid -50 to +50 mV step | | 6.48 | 8.32 | 10.32 | V/us | schematic, op-amps extracted | D |
 | Output slew rate, falling | as above, +50 to -50 mV | | 5.36 | 7.24 | 9.24 | V/us | schematic, op-amps extracted | D |
-| Input noise density | 1 kHz, macro's .noise, ideal sources | | 87.6 | 95.8 | 100.5 | nV/rtHz | schematic, op-amps extracted | A |
-| Input noise density | 10 kHz, macro's .noise | | 75.5 | 83.8 | 87.7 | nV/rtHz | schematic, op-amps extracted | A |
-| Input noise, 0.1 to 10 Hz | macro's .noise | | 5.13 | 5.61 | 6.10 | uV rms | schematic, op-amps extracted | A |
-| Input noise, 10 Hz to 100 kHz | macro's .noise | | 24.5 | 26.9 | 28.0 | uV rms | schematic, op-amps extracted | A |
+| Input noise density | 1 kHz, macro's .noise, ideal sources | | 87.6 | 95.8 | 100.5 | nV/rtHz | leaves extracted | A |
+| Input noise density | 10 kHz, macro's .noise | | 75.5 | 83.8 | 87.7 | nV/rtHz | leaves extracted | A |
+| Input noise, 0.1 to 10 Hz | macro's .noise | | 5.13 | 5.62 | 6.10 | uV rms | leaves extracted | A |
+| Input noise, 10 Hz to 100 kHz | macro's .noise | | 24.5 | 26.9 | 28.0 | uV rms | leaves extracted | A |
 | PSRR, input-referred | 13.56 MHz, AC probe of the macro | | 46.7 | 49.0 | 53.4 | dB | schematic, op-amps extracted | G |
 | PSRR, input-referred | 1 MHz to 1 GHz | | 46.1 | | 56.3 | dB | schematic, op-amps extracted | G |
-| DC shift from VDD ripple, model | 200 mV peak, 1 MHz to 1 GHz | within +-10 | -0.0109 | | 0.0537 | mV | model | G |
-| Area of each drawn op-amp cell | 90.8 x 163.47 um | | | 14843 | | um2 | layout | B |
+| DC shift from VDD ripple, model (input pairs' form) | 200 mV peak, 1 MHz to 1 GHz | within +-10 | -0.0109 | | 0.0537 | mV | model | G |
+| Area of the macro | 369.15 x 363.815 um | | | 134302 | | um2 | layout | I |
 
-The supply current at ss is the operating-point current printed by the loop bench (and the swing bench of run D), because the supply bench runs only at tt and ff, where the specification sets its rows.
+The supply current at ss is the operating-point current printed by the loop bench, because the supply bench runs only at tt and ff, where the specification sets its rows.
 
 ### Offset and CMRR distributions
 
-The offset and CMRR rows are run under mismatch with 50 fixed seeds at tt (run A). Each sample's figure is read from its own run folder.
+The offset and CMRR rows are run under mismatch with 50 fixed seeds at tt (run A, leaves extracted). Each sample's figure is read from its own run folder.
 
 | Figure | Samples | Least | Greatest | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 |---|---|---|---|---|---|---|---|
-| input offset (mV) | 50 | -2.610 | 2.425 | -0.372 | 1.278 | -4.207 | 3.462 |
-| CMRR at 100 Hz (dB) | 50 | 64.84 | 73.80 | 68.20 | 2.05 | | |
+| input offset (mV) | 50 | -3.194 | 2.285 | -0.058 | 1.150 | -3.507 | 3.391 |
+| CMRR at 100 Hz (dB) | 50 | 64.80 | 72.65 | 67.79 | 1.58 | | |
 
-The model of the offset gives a sigma of 1.24 mV at tt (Model notes, section Offset). The CMRR is set by the resistor units' match, the op-amps' finite first-stage gain and the 100 Ohm REF source against R1. Three attempts on the schematic reached 72.8 dB at best, and the 80 dB stretch row needs a trim (Verification notes, section CMRR attempts).
+The model of the offset gives a sigma of 1.24 mV at tt, 0.7 dB above the samples' sigma (Model notes, section Offset). The CMRR is set by the resistor units' match, the op-amps' finite first-stage gain and the 100 Ohm REF source against R1. Three attempts on the schematic reached 72.8 dB at best, and the 80 dB stretch row needs a trim (Verification notes, section CMRR attempts).
 
-![Offset and CMRR over 50 mismatch samples at tt, schematic with op-amps extracted, run A](leeshift_mismatch.png)
+![Offset and CMRR over 50 mismatch samples at tt, schematic with op-amps extracted, sign-off run at commit b60b497](leeshift_mismatch.png)
 
 ### Input noise
 
@@ -167,9 +207,9 @@ Input-referred, from a .noise of the whole macro driven from ideal input sources
 
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| density at 1 kHz, macro / model | 95.8 / 95.9 | 87.6 / 87.6 | 100.5 / 100.6 | nV/rtHz |
-| density at 10 kHz, macro / model | 83.8 / 83.9 | 75.5 / 75.6 | 87.7 / 87.8 | nV/rtHz |
-| 0.1 to 10 Hz, macro / model | 5.61 / 5.61 | 5.13 / 5.13 | 6.10 / 6.10 | uV rms |
+| density at 1 kHz, macro / model | 95.8 / 95.8 | 87.6 / 87.6 | 100.5 / 100.5 | nV/rtHz |
+| density at 10 kHz, macro / model | 83.8 / 83.8 | 75.5 / 75.5 | 87.7 / 87.7 | nV/rtHz |
+| 0.1 to 10 Hz, macro / model | 5.62 / 5.62 | 5.13 / 5.13 | 6.10 / 6.10 | uV rms |
 | 10 Hz to 100 kHz, macro / model | 26.9 / 27.1 | 24.5 / 24.7 | 28.0 / 28.2 | uV rms |
 
 Each op-amp gives 65.6 nV/rtHz at 1 kHz at tt and the resistor network 24.4 nV/rtHz. ngspice's devices make no noise in a transient, so no transient figure stands beside these.
@@ -256,11 +296,11 @@ In the tag the bridge is fed from the disturbed VDD, so each op-amp sees about h
 
 | Corner | A1's shift (mV) | A2's shift (mV) | Macro's shift (mV) |
 |---|---|---|---|
-| tt | 0.877 | 0.171 | -0.706 |
-| ss | 1.299 | 0.692 | -0.607 |
-| ff | 0.563 | -0.200 | -0.763 |
+| tt | 0.839 | 0.464 | -0.375 |
+| ss | 1.262 | 0.985 | -0.276 |
+| ff | 0.524 | 0.073 | -0.452 |
 
-Under 20 fixed-seed mismatch samples at ss, the macro's shift spans -0.812 to -0.275 mV (sigma 0.151 mV, run A), and at tt -0.890 to -0.422 mV (run C). The worst over corners and samples, -0.890 mV, is 11 times under the specification's limit. The figures are resolved at the sign-off tolerance: a step halved or reltol = 1e-7 moves the macro's figure by at most 0.3 % (run C, Verification notes, section Limit cases). On the first cut, whose pair dummies loaded the tails, each op-amp shifted by 7 to 12 mV in this case.
+Under 20 fixed-seed mismatch samples at ss, the macro's shift spans -0.482 to -0.056 mV (sigma 0.126 mV, run A). On the whole macro's extraction (run I) the macro's shift is -0.364, -0.261 and -0.450 mV and each op-amp's own shift at most 1.297 mV. Before the leaves were drawn, 20 samples at tt spanned -0.890 to -0.422 mV (run C, schematic with op-amps extracted), the worst figure of any run, 11 times under the specification's limit. The figures are resolved at the sign-off tolerance: a step halved or reltol = 1e-7 moves the macro's figure by at most 0.3 % (run C, Verification notes, section Limit cases). On the first cut, whose pair dummies loaded the tails, each op-amp shifted by 7 to 12 mV in this case.
 
 ### RF at one input
 
@@ -268,41 +308,53 @@ An interferer picked up by the bridge wiring can reach one input alone. The emir
 
 | Figure | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| input-referred shift | 1.43 | 2.19 | 0.86 | mV |
-| EMIRR | 36.9 | 33.2 | 41.3 | dB |
+| input-referred shift | 1.46 | 2.22 | 0.89 | mV |
+| EMIRR | 36.7 | 33.1 | 41.0 | dB |
 
 The project's own row asks for at least 30 dB. At the five crossings EMIRR lies between 34.9 and 40.3 dB (run F). The first cut gave 19.2 dB at ss.
 
 ### Overload recovery
 
-An open bridge arm drives an input to a rail. The overload bench holds INP at VDD for 20 us and then returns it to vid = +50 mV, and gives the time from the release until OUT stays within 5 mV (1 % of the 0.5 V step) of its final value: 8.81, 12.61 and 7.10 us at tt, ss and ff (run A), and 6.71 to 15.21 us at the five crossings, the longest at ff with 1.62 V (run F). The project's own row asks for at most 20 us. A standard-threshold diode from VDD to n1 in each op-amp catches n1 a few tenths of a volt beyond its level during the overload; without it the first cut took 23.7 us at ss. An aim of 10 us at every corner was not reached, because a diode large enough for it leaks into n1 and costs the gain row at ss and 85 C (Design failures, section Overload recovery at ss).
+An open bridge arm drives an input to a rail. The overload bench holds INP at VDD for 20 us and then returns it to vid = +50 mV, and gives the time from the release until OUT stays within 5 mV (1 % of the 0.5 V step) of its final value: 8.79, 12.59 and 7.09 us at tt, ss and ff (run A), and 6.71 to 15.21 us at the five crossings, the longest at ff with 1.62 V (run F). The project's own row asks for at most 20 us. A standard-threshold diode from VDD to n1 in each op-amp catches n1 a few tenths of a volt beyond its level during the overload; without it the first cut took 23.7 us at ss. An aim of 10 us at every corner was not reached, because a diode large enough for it leaks into n1 and costs the gain row at ss and 85 C (Design failures, section Overload recovery at ss).
 
 ### Area
 
-Each drawn op-amp cell is 90.8 x 163.47 um (14843 um2), with the kit's KLayout and Magic DRC decks clean and 41 devices and 8 ports matched by netgen (run B). The macro's area is not known yet, because the bias, the resistor array, the output hold and the top level are not drawn. The resistor array holds 36 res_high_po units of 2.85 x 174.35 um, C1 of six 28.13 um MIM plates and a lead capacitor of one 22.21 um plate.
+The macro is 369.15 x 363.815 um (0.134 mm2), drawn by layout/leeshift.py from the drawn leaves. Each leaf passes the kit's KLayout and Magic DRC decks and matches its schematic in netgen on its own (runs B and H), and so does the whole macro (run I).
+
+| Cell | Size (um) | Area (um2) | Holds |
+|---|---|---|---|
+| leeshift | 369.15 x 363.815 | 134302 | the top level |
+| ncff_opamp (A1), ncff_opamp_b7 (A2) | 90.8 x 163.47 each | 14843 each | the op-amps, mirror images about the macro's vertical axis |
+| rnet | 134.96 x 247.675 | 33426 | 36 res_high_po units of 2.85 x 174.35 um in one row with a dummy at each end, C1 of six 28.13 um MIM plates, the lead capacitor of one 22.21 um plate |
+| bias | 134.55 x 84.54 | 11375 | the beta multiplier, its start-up and the PD inverters, in guard rings |
+| out_hold | 12.0 x 19.96 | 240 | the output hold switch with its ties |
+
+The leaves take 56 % of the macro. The rest is the wiring channels between A1, rnet and A2, the VDD and VSS straps on met5 with via stacks into every block, and the pin tracks. rnet sits on the vertical axis between the op-amps, so the feedback wiring of A1 and A2 is alike.
+
+![leeshift layout, the whole macro](leeshift_layout.png)
 
 ![ncff_opamp layout](ncff_opamp_layout.png) ![ncff_opamp_b7 layout](ncff_opamp_b7_layout.png)
 
 ## Plots
 
-The plots are drawn by `make plots` from the last sign-off run and the model's sweeps. A plot whose input is missing or garbled is not drawn. The plots below were drawn from run A's run folders and run G's CSVs.
+The plots are drawn by `make plots` from the last sign-off run and the model's sweeps. A plot whose input is missing or garbled is not drawn. The plots below were drawn from the run folders of the sign-off run in CI at commit b60b497, before the leaves were drawn, and from run G's CSVs. They were not drawn again on run A; its figures at tt, ss and ff are in the tables above. The layout pictures are rendered by `make layout-png` from the GDS of run I's commit.
 
 | Plot | Source | Netlist | Run |
 |---|---|---|---|
-| closed-loop gain against frequency | ac bench, tt, ss and ff | schematic, op-amps extracted | A |
-| wake-up waveforms | wake bench, vid = +-50 mV | schematic, op-amps extracted | A |
-| offset and CMRR distributions | 50 samples at tt | schematic, op-amps extracted | A |
+| closed-loop gain against frequency | ac bench, tt, ss and ff | schematic, op-amps extracted | sign-off at b60b497 |
+| wake-up waveforms | wake bench, vid = +-50 mV | schematic, op-amps extracted | sign-off at b60b497 |
+| offset and CMRR distributions | 50 samples at tt | schematic, op-amps extracted | sign-off at b60b497 |
 | DC shift against frequency and against amplitude | the model as lines, the emi transient points as markers, failed points as crosses | model and schematic, op-amps extracted | G |
 | PSRR against frequency | the model's AC probe | schematic, op-amps extracted | G |
 
-![Closed-loop gain at tt, ss and ff, schematic with op-amps extracted, run A](leeshift_gain.png)
+![Closed-loop gain at tt, ss and ff, schematic with op-amps extracted, sign-off run at commit b60b497](leeshift_gain.png)
 
-![Wake-up at tt, ss and ff with vid = +-50 mV, schematic with op-amps extracted, run A](leeshift_wake.png)
+![Wake-up at tt, ss and ff with vid = +-50 mV, schematic with op-amps extracted, sign-off run at commit b60b497](leeshift_wake.png)
 
 ## Not measured yet
 
-- The macro's area and its LEF, because only the op-amp cells are drawn.
-- Every macro figure with the bias, the resistor array, the output hold and the top level extracted, for the same reason, and the bias start-up, resistor-array gain and output-hold leakage rows of those blocks.
+- The rows of the whole macro's extraction other than those of run I: offset, gain, phase margins, wake, start-up and the sample runs, which run on the leaf extractions (run A).
+- The crossing, limit-case, swing, slew, common-mode and sweep runs (C to G) and the plots on the leaf extractions.
 - The supply and power-down current at ss, and offset and CMRR at ss and ff, which the specification does not set and no run has made.
 - The op-amps' own slew limit, which a full-range input step does not reach.
 - The common-mode range under mismatch, and the bridge case with mismatch at ff.

@@ -166,11 +166,17 @@ The lead capacitor also changes A1's share of the supply rectification. At tt, A
 - Cause: the straight-wire helpers of layout/leeshift.py extend a wire by half its width beyond each end point. Given the end points in falling order, the box came out half a width short at both ends instead, and left the via landings at its ends uncovered.
 - Fix: both helpers sort their end points before drawing. DRC is clean and LVS matches on the whole macro (leeshift_macro configuration).
 
-## Open: model agreement at ss with every block extracted
+## Model agreement at ss with every block extracted
 
-- Seen: once the bias, rnet and out_hold were simulated from their extractions, the model bench gave -4.88 dB at ss against the +-3 dB of model_agreement: model -2.07 uV, transistors -3.63 uV (`make fault-model` at commit 1c7c456). tt (-1.19 dB) and ff (+1.75 dB) are met. With those blocks on the schematic and their estimated wire loads the same bench gave +0.67, +2.13 and +0.54 dB.
-- Cause: the extracted leaves brought A2's own shift down from about 81 to 73 uV at ss, level with A1's 77 uV, so the macro's figure is now 5 % of each term. Each op-amp's model term is within 3 % of its transient shift (A1 -3.0 %, A2 -1.0 % at ss), and that spread of 2 % between the two terms is 1.5 uV on the macro.
-- Attempt 1, the model as it stands: -4.88 dB at ss.
+- Seen: once the bias, rnet and out_hold were simulated from their extractions, the model bench gave -4.88 dB at ss against the +-3 dB of model_agreement: model -2.07 uV, transistors -3.63 uV (`make fault-model` at commit 1c7c456). tt (-1.19 dB) and ff (+1.75 dB) were met. With those blocks on the schematic and their estimated wire loads the same bench gave +0.67, +2.13 and +0.54 dB.
+- Cause: the extracted leaves brought A2's own shift down from about 81 to 73 uV at ss, level with A1's 77 uV, so the macro's figure became 5 % of each term. The model was then the input pairs' second-order gp form alone. Each op-amp's term was within 3 % of its transient shift (A1 -3.0 %, A2 -1.0 % at ss), and that spread of 2 % between the two terms is 1.5 uV on the macro.
+- Attempt 1, the pair form as it stood: -4.88 dB at ss.
 - Attempt 2, each op-amp's pair fixture and held runs at that op-amp's own operating point in the macro instead of the follower block's (its n1 lies 2 to 2.4 mV off and its output up to 88 mV off): -4.72 dB at ss (`signoff sim signoff/leeshift.toml model --corner ss` on the working tree at commit c20cc08 with the change, which was not kept).
-- Attempt 3, every second-order term of every MOSFET of the macro, each device's rectified current fed back through the macro's own DC network (`python3 design/second_order.py build/signoff/leeshift.sim.model/spec/model/ss --breakdown 25` after `signoff sim signoff/leeshift.toml model --corner ss`, 9 min for the breakdown): -8.10 uV against -3.63 uV, +6.96 dB. It puts A1 at 84.2 uV and A2 at 76.1 uV, 10 % and 4 % above their transient shifts, so terms beyond the second order, which this study leaves out, are not small at 200 mV peak.
-- Fix: none yet. The row stays listed in signoff/pending with its best figure, -4.72 dB. The study shows one mechanism that the model leaves out and that acts with opposite signs in A1 and A2: the output header XMH, which carries each driver's 13.56 MHz current, adds +2.6 uV to A1's term and -2.5 uV to A2's. The macro's own shift on transistors is -3.6 uV, 2700 times under the specification's 10 mV.
+- Attempt 3, every second-order term of every MOSFET of the macro, each device's rectified current fed back through the macro's own DC network (`PYTHONPATH=. python3 design/second_order.py build/signoff/leeshift.sim.model/spec/model/ss --breakdown 25` after `signoff sim signoff/leeshift.toml model --corner ss`, 9 min for the breakdown): -8.10 uV against -3.63 uV, +6.96 dB. It put A1 at 84.2 uV and A2 at 76.1 uV, 10 % and 4 % above their transient shifts, so the orders above the second are not small at 200 mV peak. Its breakdown showed a mechanism outside the input pairs that acts with opposite signs in A1 and A2: the output header XMH, which carries each driver's 13.56 MHz current, adds +2.6 uV to A1's term and -2.5 uV to A2's.
+- Fix, attempt 4: the same sum over every MOSFET, with each device's DC current averaged over 16 points of the carrier period at its own phasors instead of its second-order term, so that every even order is kept (model/devices.py). With nothing else changed it gave -0.14 dB at tt, +1.25 dB at ss and +0.97 dB at ff (a copy of design/second_order.py with the average in place of the Hessian, not kept, on the run folders of `signoff sim signoff/leeshift.toml model` at commit dc5a198; A1 78.1 against 76.7 uV and A2 73.9 against 73.1 uV at ss). It is now the model's figure, and the pair form is printed beside it as a check on the mechanism.
+
+## Rectified currents read back through two operating points
+
+- Seen: the first cut of the device model read the macro's answer as the difference of two operating points, with and without the rectified currents. Tightening ngspice's tolerances moved that difference on V1 from 86.4 to 89.6 uV at ss, and OUT's operating point itself by 6 mV.
+- Cause: an operating point is only converged to Newton's tolerance, about a microvolt on V1 by default, and A1's term is 0.9 dV1 with a few tenths of a microvolt to spare.
+- Fix: the currents go in as small-signal sources of one AC run at 1 mHz, which solves the linear network at the operating point exactly (85.9 uV on V1 at ss). The run fails if OUT's answer has an imaginary part above 0.1 % of its real part.

@@ -1,6 +1,6 @@
 # Verification notes
 
-These are the runs made outside sign-off, each with the command that made it and the netlists it used. The op-amps are drawn, so the crossing and limit-case runs simulate A1 and A2 from the netlists that Magic extracts from build/gds/ncff_opamp.gds and build/gds/ncff_opamp_b7.gds, and the bias, rnet and out_hold from their schematics. The headroom and CMRR runs are on the schematic of every block. The EMI measurability and bench-time sections are older runs on the schematic with estimated wire loads in the op-amp (commit 564ad3c), and were not repeated on the drawn op-amp.
+These are the runs made outside sign-off, each with the command that made it and the netlists it used. Every block is now drawn (section The drawn leaves and the whole macro). The crossing and limit-case runs below were made before the bias, rnet and out_hold were drawn, so they simulate A1 and A2 from the netlists that Magic extracts from build/gds/ncff_opamp.gds and build/gds/ncff_opamp_b7.gds, and the bias, rnet and out_hold from their schematics with estimated wire loads. They were not repeated on the leaf extractions. The headroom and CMRR runs are on the schematic of every block. The EMI measurability and bench-time sections are older runs on the schematic with estimated wire loads in the op-amp (commit 564ad3c), and were not repeated on the drawn op-amp.
 
 ## The drawn op-amp
 
@@ -35,6 +35,23 @@ The opamp_loop bench holds ncff_opamp in A1's connection, with the kit's resisto
 In the macro (same CI run), A1 has 69.1, 71.4 and 66.1 degrees at tt, ss and ff, 66.6 at ff and -40 C, and A2 78.8 to 79.7 degrees; the least over the five crossings below is 66.4 degrees for A1 and 75.5 for A2. The schematic-against-extracted comparison of the first cut (3 to 4 degrees lost to the layout) was not repeated on these cells.
 
 The planted layout fault of the macro, dummy_gates_on_tail (tests/faults/dummy_gates_on_tail.patch, applied to both cells), was also run by hand on a clean copy with the emi_bridge bench at tt (`signoff sim signoff/leeshift.toml emi_bridge --corner tt`, commit 50c937d): A1's own shift 9.94 mV and A2's 8.23 mV, both outside the +-5 mV of their rows, while the macro's -1.71 mV stays inside its +-10 mV. Over 20 mismatch samples at tt the macro spanned -2.23 to -1.33 mV. So only the rows on each op-amp's own shift see this slip. In sign-off (faults dummy_gates_on_tail_a1 and _a2, CI at commit b60b497) the patched copy gave A1 7.86 to 12.66 mV and A2 6.76 to 10.63 mV over tt, ss and ff, and both rows caught it at every corner.
+
+## The drawn leaves and the whole macro
+
+Each leaf is drawn by its own klayout.db script in layout/ and signed off alone on its extraction, and layout/leeshift.py places them and writes the macro's LEF. From the sign-off runs of CI on a clean clone (commit d5a32d2):
+
+| Configuration | DRC | LVS | Wiring extracted | Rows |
+|---|---|---|---|---|
+| signoff/rnet.toml | no violation | 43 devices and 6 ports match | 695 fF | rnet_gain, every one of 50 mismatch samples at tt: 9.991 to 10.011 against 9.85 to 10.15 |
+| signoff/bias.toml | no violation | 32 devices and 7 ports match | 784 fF | bias_start 3.46, 3.89 and 3.10 us at tt, ss and ff against 20 us; the project's own row holds it to the wake budget's 5 us |
+| signoff/out_hold.toml | no violation | 2 devices and 6 ports match | 18.6 fF | out_hold_leakage 2.6 pA at ff, printed only while OUT is held within 1 mV of REF; held level, on-resistance and OUT-to-REF leakage as own rows (Design review, R28) |
+| signoff/leeshift_macro.toml | no violation | 159 devices and 7 ports match | 5148 fF | emi_dc_shift 0.0052, 0.0052 and 0.0105 mV; function, emi_bridge, each op-amp's bridge shift and a1_peaking as own rows |
+
+bias_start loads each of IB1 and IB2 with the op-amp's own bias diode (XMB0) behind an ammeter, releases PD at 5 us and reads the time until both currents stay within 2 % of their final values (measure/bias_start.py). A final current under half of its typical value prints the reason and no figure, so a bias that never starts fails the row. rnet_gain forces DC currents into the array's own nodes near 0.9 V and computes the macro's gain with ideal op-amps from the four resistances. The out_hold benches each load OUT with the 10 MOhm of the specification.
+
+On the whole macro's extraction A1's output and V1 are one net, so the loop bench cannot break A1's loop there. a1_peaking reads A1 with its real top-level wiring as the peaking of V1 over the INN pin above its 1 kHz value (benches/a1_closed.sp). The limit of 2.5 dB lies between the 1.1 to 1.4 dB that A1 shows with 66 to 71 degrees of margin and the 4.5 dB at ff with 40 degrees once the lead capacitor is removed, both on the leaf configuration.
+
+The LVS of leeshift_macro takes the leaves' subcircuits from the top cell's own schematic files, cells/leeshift.spice with the five leaf cells. The lef check holds the committed macro/leeshift.lef to the macro's size, its seven pins and no uncovered metal, and the rebuilt check holds it equal to the LEF that layout/leeshift.py has just written. The planted fault feedback_pads_swapped (tests/faults/feedback_pads_swapped.patch) lands A1's feedback track on the array's V1 pad and A1's output on FB1 in layout/leeshift.py; LVS of the whole macro finds the two nets unmatched.
 
 ## Crossings
 
@@ -197,3 +214,5 @@ With both op-amps extracted, CI on a fresh clone of commit f4e946e (`bash .ci/ru
 With the model bench added, CI on a fresh clone of commit dc2114f (`bash .ci/run` with an empty HOME, 8 cores) took 201 s: 320 pytest tests, the sign-off run of signoff/leeshift.toml (SIGNOFF PASS, spec 149 s, both planted circuit faults caught in 7 s) and of signoff/ncff_opamp.toml (SIGNOFF PASS).
 
 With the bridge, EMIRR and overload benches, A2's own cell and the dummy fault added, CI on a fresh clone of commit b60b497 (`bash .ci/run` with an empty HOME, 8 cores) took 627 s: 380 pytest tests, the sign-off run of signoff/leeshift.toml (SIGNOFF PASS, spec 444 s, all four planted faults caught in 131 s) and of signoff/ncff_opamp.toml (SIGNOFF PASS), within the 30 minutes that CI aims at. The clean-clone run before it, at commit 19fecf0, took 732 s and differed only in the startup bench's figure at ss (Design failures, section Start-up time read long from integration ringing).
+
+With every block drawn and the configurations bias, rnet, out_hold and leeshift_macro added, CI on a fresh clone of commit d5a32d2 (`bash .ci/run` with an empty HOME, 8 cores) took 820 s: 425 pytest tests, the sign-off run of signoff/leeshift.toml (SIGNOFF PASS, spec 464 s, all four planted faults caught in 166 s), of signoff/leeshift_macro.toml (SIGNOFF PASS, its pad-swap fault caught by lvs) and of signoff/ncff_opamp.toml, bias.toml, rnet.toml and out_hold.toml (SIGNOFF PASS each), within the 30 minutes that CI aims at.
