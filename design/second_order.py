@@ -1,22 +1,18 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
-import itertools
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from model import devices
-from model.spice import ModelError
+from model import devices, macro, pair
+from model.spice import ModelError, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
-STEP = 3e-3            # V, as the model's pair fixture
+STEP = pair.STEP
 PEAK = 0.2             # V at the VDD pin
-A1_WEIGHT = 0.9        # input-referred A1 shift per volt on V1
-GAIN = 10
 CHUNK = 12             # device groups a fixture run
 
 
@@ -26,10 +22,7 @@ class StudyError(Exception):
 
 def ngspice(folder, name, text):
     (folder / name).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise StudyError(f"ngspice failed on {folder / name}")
-    return result.stdout
+    return run_ngspice(folder / name)
 
 
 def values(log, pattern, what):
@@ -37,35 +30,6 @@ def values(log, pattern, what):
     if not found:
         raise StudyError(f"no {what} in the ngspice output")
     return found
-
-
-def points():
-    result = [np.zeros(4)]
-    for a in range(4):
-        for sign in (1, -1):
-            offset = np.zeros(4)
-            offset[a] = sign * STEP
-            result.append(offset)
-    for a, b in itertools.combinations(range(4), 2):
-        for sign_a, sign_b in itertools.product((1, -1), repeat=2):
-            offset = np.zeros(4)
-            offset[a], offset[b] = sign_a * STEP, sign_b * STEP
-            result.append(offset)
-    return result
-
-
-def hessian(currents):
-    """d2 Id / dV2 over drain, gate, source and body, from the currents at points()."""
-    result = np.zeros((4, 4))
-    row = 1
-    for a in range(4):
-        result[a, a] = (currents[row] - 2 * currents[0] + currents[row + 1]) / STEP ** 2
-        row += 2
-    for a, b in itertools.combinations(range(4), 2):
-        pp, pm, mp, mm = currents[row:row + 4]
-        row += 4
-        result[a, b] = result[b, a] = (pp - pm - mp + mm) / (4 * STEP ** 2)
-    return result
 
 
 def main():
@@ -107,7 +71,7 @@ def main():
     phasor["0"] = 0j
 
     # FIXTURES, one copy of a group's device per point, in parallel runs
-    offsets = points()
+    offsets = pair.points(STEP, 4)
 
     def fixture(indices):
         lines, prints = [], []
@@ -134,7 +98,7 @@ def main():
     rectified = []
     for j, group in enumerate(groups):
         v = np.array([phasor[node] for node in group.nodes])
-        second = 0.25 * float(np.real(v.conj() @ hessian(currents[j]) @ v))
+        second = 0.25 * float(np.real(v.conj() @ pair.derivatives(currents[j], STEP, 4)[1] @ v))
         rectified.append((group.instance, group.nodes, group.count * second))
 
     # DC RESPONSE of the macro to those currents, each drawn from drain to source
@@ -149,17 +113,17 @@ def main():
     v1_base, out_base = response(lambda j, instance: False)
 
     def shifts(v1, out):
-        a1 = A1_WEIGHT * (v1 - v1_base)
-        macro = (out - out_base) / GAIN
-        return macro, a1, macro + a1
+        a1 = macro.A1_WEIGHT * (v1 - v1_base)
+        whole = (out - out_base) / macro.GAIN
+        return whole, a1, whole + a1
 
     print("| Devices | Macro (uV) | A1 (uV) | A2 (uV) |")
     print("|---|---|---|---|")
     for label, pick in (("all", lambda j, instance: True), ("xa1", lambda j, instance: instance == "xa1"),
                         ("xa2", lambda j, instance: instance == "xa2"), ("xbias", lambda j, instance: instance == "xbias"),
                         ("xhold", lambda j, instance: instance == "xhold")):
-        macro, a1, a2 = shifts(*response(pick))
-        print(f"| {label} | {1e6 * macro:+.3f} | {1e6 * a1:+.3f} | {1e6 * a2:+.3f} |")
+        whole, a1, a2 = shifts(*response(pick))
+        print(f"| {label} | {1e6 * whole:+.3f} | {1e6 * a1:+.3f} | {1e6 * a2:+.3f} |")
 
     # LARGEST GROUPS of the op-amps, each alone, into its own op-amp's figure
     if args.breakdown:
@@ -167,7 +131,7 @@ def main():
         for j, (instance, terminals, current) in enumerate(rectified):
             if instance not in ("xa1", "xa2"):
                 continue
-            macro, a1, a2 = shifts(*response(lambda k, _, j=j: k == j, "one.sp"))
+            _, a1, a2 = shifts(*response(lambda k, _, j=j: k == j, "one.sp"))
             rows.append((abs(a1 if instance == "xa1" else a2), instance, terminals, current, a1 if instance == "xa1" else a2))
         print("\n| Op-amp | Drain, gate, source, body | Rectified current (nA) | Own shift (uV) |")
         print("|---|---|---|---|")

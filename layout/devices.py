@@ -205,10 +205,15 @@ def mim_plate(canvas, x, y, size, count=None):
         count = max(2, round((size - 2.0) / 2.66) + 1)
     canvas.box(CAPM, x, y, x + size, y + size)
     canvas.box(MET4, x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3)
-    step = (size - 2.0) / (count - 1)
+
+    # The via3 pitch is snapped and the array centred, because an unsnapped pitch (2.52625 um on a
+    # 22.21 um plate) snaps single cuts to 0.205 um, over via3's exact 0.2 um (via3.1_b).
+    step = snap((size - 2.0) / (count - 1))
+    first_x = snap(x + (size - (count - 1) * step) / 2)
+    first_y = snap(y + (size - (count - 1) * step) / 2)
     for row in range(count):
         for col in range(count):
-            canvas.square(VIA3, x + 1.0 + col * step, y + 1.0 + row * step, 0.2)
+            canvas.square(VIA3, first_x + col * step, first_y + row * step, 0.2)
 
 
 # VIA STACK

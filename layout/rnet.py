@@ -1,8 +1,8 @@
 import sys
 
 from devices import (
-    CAPM, HEAD, MCON, MET1, MET2, MET3, MET4, NPC, PSDM, RING, RPM, VIA1, VIA2, VIA3,
-    Canvas, draw_ring, res_high_po, snap, via_stack,
+    HEAD, MCON, MET1, MET2, MET3, MET4, NPC, PSDM, RING, RPM, VIA1, VIA2, VIA3,
+    Canvas, draw_ring, mim_plate, res_high_po, snap, via_stack,
 )
 
 # UNITS
@@ -110,20 +110,6 @@ def ring_metal(canvas, x1, x2, y):
     start = snap((x1 + x2) / 2 - (count - 1) * 0.25)
     for i in range(count):
         canvas.square(MCON, start + i * 0.5, y, 0.17)
-
-
-def mim_plate(canvas, x, y, size):
-    """devices.mim_plate with its via3 cuts centred on the grid. The shared helper's pitch for a 22.21 um
-    plate is 2.52625 um, which snaps one column of cuts to 0.205 um, over via3's exact 0.2 um (via3.1_b)."""
-    count = max(2, round((size - 2.0) / 2.66) + 1)
-    canvas.box(CAPM, x, y, x + size, y + size)
-    canvas.box(MET4, x + 0.3, y + 0.3, x + size - 0.3, y + size - 0.3)
-    step = snap((size - 2.0) / (count - 1))
-    first_x = snap(x + (size - (count - 1) * step) / 2)
-    first_y = snap(y + (size - (count - 1) * step) / 2)
-    for row in range(count):
-        for column in range(count):
-            canvas.square(VIA3, first_x + column * step, first_y + row * step, 0.2)
 
 
 def pad(canvas, net, x1, y1, x2, y2, level=3):

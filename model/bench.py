@@ -30,9 +30,7 @@ def parameters(context, sweep):
 
 def device_model(context):
     """The macro's and each op-amp's shift from every device's rectified current, through the macro's DC network."""
-    _, body = macro.emi_text()
-    circuit = "\n".join(line for line in body.split(".control")[0].splitlines()
-                        if not line.lower().startswith(".save"))
+    circuit = macro.emi_circuit()
     device_groups = devices.groups(context.netlist.read_text())
     levels, phasors = devices.probe(context, circuit, devices.probed_nodes(device_groups), PEAK)
     current = devices.currents(context, device_groups, levels, phasors)

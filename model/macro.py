@@ -49,11 +49,15 @@ def emi_text(frequency=CARRIER, peak=None, step=None):
     return title, body
 
 
+def emi_circuit():
+    """The emi bench's circuit alone: no control block and no .save lines, so that every node can be read."""
+    _, body = emi_text()
+    return "\n".join(line for line in body.split(".control")[0].splitlines() if not line.lower().startswith(".save"))
+
+
 def probe(context, sweep, peak):
     """Every held node and tail of both op-amps, scaled to the peak on the VDD pin at each frequency."""
-    title, body = emi_text()
-    circuit = "\n".join(line for line in body.split(".control")[0].splitlines()
-                        if not line.lower().startswith(".save"))
+    circuit = emi_circuit()
     vectors = [(f"{opamp}_{node}", f"v({where})") for opamp, nodes in OPAMPS.items() for node, where in nodes.items()]
     control = f"ac {sweep}\n" + acdata.write_control("macro_ac.dat", vectors)
     context.run("macro_ac", context.deck("leeshift model: AC probe of the macro in the emi setting", circuit, control))

@@ -10,9 +10,8 @@ TERMINALS = ("g1", "g2", "s", "d1", "d2")   # INP gate, INN gate, common source,
 STEP = 3e-3                                 # V, small against n UT, large against ngspice's current resolution
 
 
-def points(step=STEP):
+def points(step=STEP, count=len(TERMINALS)):
     """Offsets from the operating point: the centre, +-step on each terminal, and +-step on each pair of terminals."""
-    count = len(TERMINALS)
     result = [np.zeros(count)]
     for a in range(count):
         for sign in (1, -1):
@@ -70,23 +69,31 @@ def analyse(currents, step=STEP):
         raise ModelError(f"pair fixture: {currents.shape[0] if currents.ndim else 0} current pairs, not {expected}")
     if not np.all(np.isfinite(currents)):
         raise ModelError("pair fixture: a current is not finite")
-    count = len(TERMINALS)
     centre = currents[0]
     if np.any(centre <= 0):
         raise ModelError(f"pair fixture: drain currents {centre} are not both positive")
-    gradient = np.zeros((count, 2))
-    hessian = np.zeros((count, count, 2))
+    gradient, hessian = derivatives(currents, step)
+    return Pair(centre, gradient, hessian)
+
+
+def derivatives(values, step=STEP, count=len(TERMINALS)):
+    """Gradient and Hessian over the terminals from values at points(step, count), in that order; any further
+    axes of values (the pair's two sides) are carried through."""
+    values = np.asarray(values, dtype=float)
+    centre = values[0]
+    gradient = np.zeros((count,) + centre.shape)
+    hessian = np.zeros((count, count) + centre.shape)
     row = 1
     for a in range(count):
-        plus, minus = currents[row], currents[row + 1]
+        plus, minus = values[row], values[row + 1]
         row += 2
         gradient[a] = (plus - minus) / (2 * step)
         hessian[a, a] = (plus - 2 * centre + minus) / step ** 2
     for a, b in itertools.combinations(range(count), 2):
-        pp, pm, mp, mm = currents[row:row + 4]
+        pp, pm, mp, mm = values[row:row + 4]
         row += 4
         hessian[a, b] = hessian[b, a] = (pp - pm - mp + mm) / (4 * step ** 2)
-    return Pair(centre, gradient, hessian)
+    return gradient, hessian
 
 
 def fixture(fingers, tail, drains, voltages, step=STEP):

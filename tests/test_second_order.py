@@ -1,12 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-spec = importlib.util.spec_from_file_location("second_order", Path(__file__).parent.parent / "design" / "second_order.py")
-second_order = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(second_order)
+from model import pair
+
+# The four terminals of one device, as design/second_order.py steps them
+DEVICE = 4
 
 
 def test_hessian_of_a_known_quadratic():
@@ -14,7 +12,7 @@ def test_hessian_of_a_known_quadratic():
     def current(v):
         return 3 * v[0] ** 2 - 2 * v[1] * v[2] + 0.5 * v[3] ** 2 + 7 * v[0]
 
-    h = second_order.hessian(np.array([current(point) for point in second_order.points()]))
+    h = pair.derivatives([current(point) for point in pair.points(pair.STEP, DEVICE)], pair.STEP, DEVICE)[1]
     expected = np.zeros((4, 4))
     expected[0, 0], expected[3, 3] = 6, 1
     expected[1, 2] = expected[2, 1] = -2
@@ -22,7 +20,7 @@ def test_hessian_of_a_known_quadratic():
 
 
 def test_points_cover_each_terminal_and_pair_once():
-    points = second_order.points()
+    points = pair.points(pair.STEP, DEVICE)
     assert len(points) == 1 + 8 + 24
     assert not np.any(points[0])
     assert sum(1 for point in points if np.count_nonzero(point) == 2) == 24
