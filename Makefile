@@ -58,7 +58,7 @@ doc/%_layout.png: layout/render.py build/gds/%.gds
 
 # TESTS: measurement code, then every sign-off configuration, then the open items
 .PHONY: test
-test: venv layout
+test: venv layout logic
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -99,3 +99,43 @@ mechanism: venv
 .PHONY: plots
 plots: venv
 	python3 doc/plots.py --signoff build/signoff/leeshift --model build/model --out doc
+
+# LOGIC: chop_clock's gate netlist, its SPICE subcircuit and its co-simulation view, all from the RTL
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC := build/chop/chop_clock_gates.v build/chop/chop_clock.spice build/chop/chop_clock_cosim.vvp
+LOGIC_CHECK := build/chop/check
+
+.PHONY: logic logic-check
+logic: $(LOGIC)
+
+build/chop/chop_clock_gates.v: design/chop_clock.tcl rtl/chop_clock.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/chop/chop_clock_yosys.log -c design/chop_clock.tcl -- rtl/chop_clock.sv $@
+
+build/chop/chop_clock.spice: design/gate_spice.py build/chop/chop_clock_gates.v
+	python3 design/gate_spice.py build/chop/chop_clock_gates.v $@
+
+# The kit's flops and latches get a unit delay of 0.1 ns, which keeps them from racing each other.
+# ngspice takes back 40 to 80 ps at some PHASE edges after the co-simulation has run ahead, and Icarus's shim
+# prints an error for any step back of more than one tick, so the co-simulation is compiled with a 100 ps tick
+# from copies of the kit's models in build/chop/kit with only their timescale changed.
+COSIM_KIT := build/chop/kit/primitives.v build/chop/kit/sky130_fd_sc_hd.v
+
+build/chop/kit/%.v: $(KIT_VERILOG)/%.v
+	@mkdir -p $(@D)
+	sed 's#`timescale 1ns / 1ps#`timescale 1ns / 100ps#' $< > $@
+
+build/chop/chop_clock_cosim.vvp: benches/chop/logic/chop_clock_cosim.sv build/chop/chop_clock_gates.v $(COSIM_KIT)
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s chop_clock_cosim -o $@ \
+	  $(COSIM_KIT) build/chop/chop_clock_gates.v $<
+
+# PHASE after PD release under d_cosim and on transistors (the kit's SPICE view, about 4 minutes), at tt
+logic-check: $(LOGIC) build/corner/tt.spice
+	@mkdir -p $(LOGIC_CHECK)
+	sed 's#$$ROOT#$(CURDIR)#g' benches/chop/chop_clock_cosim.inc > $(LOGIC_CHECK)/chop_clock_cosim.inc
+	for deck in phase_cosim phase_transistors; do \
+	  sed -e 's#$$ROOT/benches/chop/chop_clock_cosim.inc#chop_clock_cosim.inc#' -e 's#$$ROOT#$(CURDIR)#g' \
+	    -e 's#$$PDK_ROOT#$(PDK_ROOT)#g' benches/chop/logic/$$deck.sp > $(LOGIC_CHECK)/$$deck.sp; \
+	  (cd $(LOGIC_CHECK) && ngspice -b $$deck.sp > $$deck.log 2>&1) || exit 1; \
+	  echo "$$deck:"; grep -E '_cycles =|Transient analysis time|Transient timepoints' $(LOGIC_CHECK)/$$deck.log; \
+	done

@@ -12,7 +12,7 @@ import pytest  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VSTEP", "SIGNOFF_RAMP")
+SIGNOFF_VARIABLES = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VSTEP", "SIGNOFF_RAMP", "SIGNOFF_VDD", "SIGNOFF_VID")
 
 # CROSSINGS
 # VDD current of the live macro and of one whose start-up never fires, uA, from the supply bench on

@@ -180,3 +180,34 @@ The lead capacitor also changes A1's share of the supply rectification. At tt, A
 - Seen: the first cut of the device model read the macro's answer as the difference of two operating points, with and without the rectified currents. Tightening ngspice's tolerances moved that difference on V1 from 86.4 to 89.6 uV at ss, and OUT's operating point itself by 6 mV.
 - Cause: an operating point is only converged to Newton's tolerance, about a microvolt on V1 by default, and A1's term is 0.9 dV1 with a few tenths of a microvolt to spare.
 - Fix: the currents go in as small-signal sources of one AC run at 1 mHz, which solves the linear network at the operating point exactly (85.9 uV on V1 at ss). The run fails if OUT's answer has an imaginary part above 0.1 % of its real part.
+
+## Chopper switch with its p-well junctions on VDDF
+
+- Seen: the first chop_switch tied each NMOS's isolated p-well to its input and the deep n-well to VDDF, with the kit's pw2dn and ps2dn diodes for the junctions. A direct ngspice run of the clock block, drive and switch at tt stopped with "timestep too small" on VDDF 0.68 us into the supply ramp, and the same cells stopped the first chopped offset run at its initial timepoint.
+- Cause: the kit's well diodes have a series resistance near 1e-11 Ohm, so with the anode away from ground ngspice resolves their current only to about a microamp (a p-well to deep n-well diode at 0.99 V read 7.6 uA), and a forward-biased sidewall stops the transient.
+- Fix: the p-well and the deep n-well of each tub are both tied to that input, which shorts the p-well junction, and only the tub-to-substrate junction is modelled, with its anode on VSS. The switch's design notes give its resistance and the tub leakage.
+
+## One analysis a run with the co-simulated logic
+
+- Seen: the first chopped emi deck set the source amplitude from an AC run, as the unchopped deck does. The transient then ran with PHASE stuck low, and the log read "This VVP simulation has already run and can not be reused" and "mismatched XSPICE/co-simulator input counts: 4/0" (emi bench at tt, clkphase 0).
+- Cause: ngspice's Icarus co-simulation runs its compiled design once per ngspice run, and the AC analysis used it up.
+- Fix: the chopped emi, emi_bridge and emirr decks run one transient. It stops 1 us after the wave starts, scales the source to the pin's peak over the last 0.4 us and resumes (200 mV peak within 0.2 % after one correction at tt).
+
+## Steps taken back by ngspice under the co-simulation
+
+- Seen: the chopped emi_bridge run at tt printed "Error: time reversal (2.1829061e-05->2.182898231e-05) in Icarus Shim VPI!" twelve times, each at a PHASE edge, and signoff voided the run.
+- Cause: at a chopper edge ngspice rejects a step after the co-simulation has already run to the end of it, and takes back 40 to 80 ps. Icarus's shim cannot go back, and it reports any step back of more than one tick of the design's time precision, 1 ps with the kit's cell models.
+- Fix: the co-simulation is compiled with a 100 ps precision, from copies of the kit's cell models in build/chop/kit with only their timescale changed. A step back below 100 ps now passes silently, and the logic's edges may then lie up to one tick late, against a 73.7 ns CLK. The same run then gave 0.19 uV with no message.
+
+## Ideal logic outputs on the drivers' gates
+
+- Seen: ideal phase sources straight onto chop_drive's inputs stopped some of the drive runs on the schematic with "timestep too small" at a phase edge. The first chopped offset run at tt also stopped, at "b.xdut.xclock.bph2#branch", but that run still had the first switch's well diodes, and it ran through without the resistor once they were gone.
+- Cause: an ideal voltage source with a 0.3 ns edge onto the inverters' gates leaves the solver no series element at the edge.
+- Fix: the drive runs and the co-simulated view drive each phase input through 1 kOhm, about the output resistance of the kit's smallest flops.
+
+## Timestep too small at a PHASE edge under the co-simulation
+
+- Seen: the chopped emi runs at ss stopped with "Timestep too small" at a PHASE edge (17.11 us with clkphase 0, 17.13 and then 26.57 us with clkphase 0.25), with the step cut to 1.25e-12 of the largest step, while the same runs at tt and ff and the chopped offset run at ss ran through.
+- Tried on copies of the clkphase 0 run to 17.4 us: Gear integration, a largest step of 1.2 ns or 50 ns, minbreak of 1 and 10 ps, a d_cosim delay of 0.25 ns, an input bridge delay of 20 or 37 ps and logic output edges of 0.25 ns all stopped at a PHASE edge. The run went through with the bias tee replaced by 1 Ohm, with the logic outputs scaled by a fixed 1.62 V instead of v(VDD, VSS), and with output edges of 0.5 or 1 ns.
+- Cause: Newton fails to converge at the instant a logic output steps, when the output is an ideal source whose value follows the supply node behind the bias tee's inductor and the edge is 0.3 ns.
+- Fix: the co-simulated view's output edges are 0.5 ns and its input bridge delay 37 ps, which is within the range of the kit's smallest cells driving the drivers' gates at ss. Both ss runs then ran through (clkphase 0 to 17.4 us, clkphase 0.25 to the end).
