@@ -115,18 +115,18 @@ build/chop/chop_clock_gates.v: design/chop_clock.tcl rtl/chop_clock.sv
 build/chop/chop_clock.spice: design/gate_spice.py build/chop/chop_clock_gates.v
 	python3 design/gate_spice.py build/chop/chop_clock_gates.v $@
 
-# The kit's flops and latches get a unit delay of 0.1 ns, which keeps them from racing each other.
-# ngspice takes back 40 to 80 ps at some PHASE edges after the co-simulation has run ahead, and Icarus's shim
-# prints an error for any step back of more than one tick, so the co-simulation is compiled with a 100 ps tick
-# from copies of the kit's models in build/chop/kit with only their timescale changed.
+# ngspice takes back 40 to 110 ps at some PHASE edges after the co-simulation has run ahead, and Icarus's shim
+# prints an error for any step back of more than one tick, so the co-simulation is compiled with a 1 ns tick
+# from copies of the kit's models in build/chop/kit with only their timescale changed. The flops and latches get
+# a unit delay of one tick, which keeps them from racing each other.
 COSIM_KIT := build/chop/kit/primitives.v build/chop/kit/sky130_fd_sc_hd.v
 
 build/chop/kit/%.v: $(KIT_VERILOG)/%.v
 	@mkdir -p $(@D)
-	sed 's#`timescale 1ns / 1ps#`timescale 1ns / 100ps#' $< > $@
+	sed 's#`timescale 1ns / 1ps#`timescale 1ns / 1ns#' $< > $@
 
 build/chop/chop_clock_cosim.vvp: benches/chop/logic/chop_clock_cosim.sv build/chop/chop_clock_gates.v $(COSIM_KIT)
-	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.1' -s chop_clock_cosim -o $@ \
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s chop_clock_cosim -o $@ \
 	  $(COSIM_KIT) build/chop/chop_clock_gates.v $<
 
 # PHASE after PD release under d_cosim and on transistors (the kit's SPICE view, about 4 minutes), at tt

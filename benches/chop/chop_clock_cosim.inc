@@ -10,19 +10,23 @@ Agates [clk_d pd_d chop_d div_d] [ph1_d ph2_d phase_d] chop_clock_gates
 .model chop_clock_gates d_cosim simulation="ivlng" sim_args=["$ROOT/build/chop/chop_clock_cosim.vvp"] delay=0.2n
 
 * OUTPUTS
-* The bridges give 0 to 1 with 0.5 ns edges, and each B-source scales that by v(VDD, VSS), so the
-* outputs follow the rippled supply. With 0.3 ns edges and the supply behind the emi bench's bias tee, Newton failed
-* at PHASE edges at ss. They draw their charge from no pin, so this view shows no logic current.
+* Each output is a two-inverter buffer of the kit's inv_1 sizes on the subcircuit's own VDD, driven by a bridge
+* with 0.3 ns edges, so the outputs follow the rippled supply as the cells' own output stages do and draw their
+* switching charge from VDD. The logic's other current is not in this view. Ideal sources scaled by v(VDD, VSS)
+* stopped Newton at PHASE edges behind the emi bench's bias tee at ss.
 Aoutputs [ph1_d ph2_d phase_d] [ph1_u ph2_u phase_u] chop_clock_out
-.model chop_clock_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=0.5n t_fall=0.5n
-BPH1 ph1_drive VSS V = v(ph1_u) * v(VDD, VSS)
-BPH2 ph2_drive VSS V = v(ph2_u) * v(VDD, VSS)
-BPHASE phase_drive VSS V = v(phase_u) * v(VDD, VSS)
-
-* About the output resistance of the kit's smallest flops; an ideal source straight onto a driver's gates
-* stopped ngspice at some edges.
-RPH1 ph1_drive PH1 1k
-RPH2 ph2_drive PH2 1k
-RPHASE phase_drive PHASE 1k
+.model chop_clock_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.3n t_fall=0.3n
+XP1A ph1_b ph1_u VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+XN1A ph1_b ph1_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
+XP1B PH1 ph1_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+XN1B PH1 ph1_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
+XP2A ph2_b ph2_u VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+XN2A ph2_b ph2_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
+XP2B PH2 ph2_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+XN2B PH2 ph2_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
+XP3A phase_b phase_u VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+XN3A phase_b phase_u VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
+XP3B PHASE phase_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.26 as=0.26 pd=2.52 ps=2.52
+XN3B PHASE phase_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.17 as=0.17 pd=1.82 ps=1.82
 
 .ends chop_clock

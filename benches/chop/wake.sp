@@ -1,6 +1,6 @@
 leeshift_chop wake: PD released with vid = vstep, CHOP high, DIV low, to the end of the second pair
 .include benches/chop/fixture.inc
-.include build/chop/chop_clock.spice
+.include benches/chop/chop_clock_cosim.inc
 Xdut vdd_pin 0 inp inn ref out pd clk chop div phase leeshift_chop
 
 * SUPPLY AND CONTROL PINS, PD released at 2 us, about 10 ns after CLK edge 27
@@ -12,14 +12,14 @@ Vdiv div_src 0 0
 Vinp inp_src 0 {vdd/2+vstep/2}
 Vinn inn_src 0 {vdd/2-vstep/2}
 
-* KLU, because it runs the logic on transistors about a quarter faster than the default solver. Steps of at
-* most 5 ns, because longer steps at a CLK edge after a quiet stretch corrupted the counter's flops.
-.options klu
+* The logic is co-simulated: its reset state comes from PD, and on transistors these six runs took 45 minutes of
+* CPU, a third of the chopped configuration's share of CI.
+.options reltol=1e-5 vntol=1u
 .save v(out) v(ref) v(phase)
 
 * The first PHASE edge comes at CLK edge 125 and the second pair ends at edge 381 (28.10 us).
 .control
-tran 10n 28.2u 0 5n
+tran 10n 28.2u 0 50n
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -1,5 +1,5 @@
 // Co-simulation view of chop_clock's gate netlist for ngspice's d_cosim, with one input and one output vector.
-`timescale 1ns / 100ps
+`timescale 1ns / 1ns
 
 module chop_clock_cosim (
     input  logic [3:0] inputs,  // CLK PD CHOP DIV, first d_cosim input in the top bit

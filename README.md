@@ -2,6 +2,8 @@
 
 leeshift is a hard-macro instrumentation amplifier on SKY130 for the sensor front end of an NFC tag. Its supply carries the 13.56 MHz carrier, and the macro keeps the input-referred DC shift that a 200 mV peak ripple on VDD causes below 10 mV, from 1.62 to 1.98 V and -40 to 85 C. It is a two-op-amp instrumentation amplifier with a gain of 10. Both op-amps use no-capacitor feedforward (NCFF) compensation, so the supply ripple has no Miller path to the output. A beta-multiplier bias with start-up and power-down switches that hold the output at REF complete it. Every circuit is a hand-written SPICE subcircuit in cells/.
 
+There are two versions. leeshift is the continuous-time macro described first, drawn and signed off on its extraction. leeshift_chop is the same macro with a system chopper at its inputs and a small SystemVerilog clock block, which removes the op-amps' offset, the common-mode errors and the input pairs' supply rectification after the tag's ADC demodulates OUT. It is a first cut on the schematic (section leeshift_chop, the chopper-stabilized version).
+
 ```
             R1 = 9 Ru       R2 = Ru        R3 = Ru        R4 = 9 Ru
                     +-----||-----+    lead capacitor across R2

@@ -195,19 +195,25 @@ The lead capacitor also changes A1's share of the supply rectification. At tt, A
 
 ## Steps taken back by ngspice under the co-simulation
 
-- Seen: the chopped emi_bridge run at tt printed "Error: time reversal (2.1829061e-05->2.182898231e-05) in Icarus Shim VPI!" twelve times, each at a PHASE edge, and signoff voided the run.
-- Cause: at a chopper edge ngspice rejects a step after the co-simulation has already run to the end of it, and takes back 40 to 80 ps. Icarus's shim cannot go back, and it reports any step back of more than one tick of the design's time precision, 1 ps with the kit's cell models.
-- Fix: the co-simulation is compiled with a 100 ps precision, from copies of the kit's cell models in build/chop/kit with only their timescale changed. A step back below 100 ps now passes silently, and the logic's edges may then lie up to one tick late, against a 73.7 ns CLK. The same run then gave 0.19 uV with no message.
+- Seen: the chopped emi_bridge run at tt printed "Error: time reversal (2.1829061e-05->2.182898231e-05) in Icarus Shim VPI!" twelve times, each at a PHASE edge, and signoff voided the run. With a 100 ps tick, the first CI run of the chopped configuration at commit 839ab46 still lost the emirr runs at tt and ff the same way ("2.18291e-05->2.182899062e-05", a step back of 110 ps).
+- Cause: at a chopper edge ngspice rejects a step after the co-simulation has already run to the end of it, and takes back 40 to 110 ps. Icarus's shim cannot go back, and it reports any step back of more than one tick of the design's time precision, 1 ps with the kit's cell models.
+- Fix: the co-simulation is compiled with a 1 ns tick, from copies of the kit's cell models in build/chop/kit with only their timescale changed, and a unit delay of one tick for the flops and latches. A step back below 1 ns now passes silently, and the logic's edges may then lie up to one tick late, against a 73.7 ns CLK. The emirr runs at tt and ff then gave 33.1 and 34.7 dB with no message (copies of the CI runs).
 
 ## Ideal logic outputs on the drivers' gates
 
 - Seen: ideal phase sources straight onto chop_drive's inputs stopped some of the drive runs on the schematic with "timestep too small" at a phase edge. The first chopped offset run at tt also stopped, at "b.xdut.xclock.bph2#branch", but that run still had the first switch's well diodes, and it ran through without the resistor once they were gone.
 - Cause: an ideal voltage source with a 0.3 ns edge onto the inverters' gates leaves the solver no series element at the edge.
-- Fix: the drive runs and the co-simulated view drive each phase input through 1 kOhm, about the output resistance of the kit's smallest flops.
+- Fix: the drive runs drive each phase input through 1 kOhm, about the output resistance of the kit's smallest flops. The co-simulated view first did the same and now drives them from inverters (section Timestep too small at a PHASE edge under the co-simulation).
 
 ## Timestep too small at a PHASE edge under the co-simulation
 
 - Seen: the chopped emi runs at ss stopped with "Timestep too small" at a PHASE edge (17.11 us with clkphase 0, 17.13 and then 26.57 us with clkphase 0.25), with the step cut to 1.25e-12 of the largest step, while the same runs at tt and ff and the chopped offset run at ss ran through.
-- Tried on copies of the clkphase 0 run to 17.4 us: Gear integration, a largest step of 1.2 ns or 50 ns, minbreak of 1 and 10 ps, a d_cosim delay of 0.25 ns, an input bridge delay of 20 or 37 ps and logic output edges of 0.25 ns all stopped at a PHASE edge. The run went through with the bias tee replaced by 1 Ohm, with the logic outputs scaled by a fixed 1.62 V instead of v(VDD, VSS), and with output edges of 0.5 or 1 ns.
-- Cause: Newton fails to converge at the instant a logic output steps, when the output is an ideal source whose value follows the supply node behind the bias tee's inductor and the edge is 0.3 ns.
-- Fix: the co-simulated view's output edges are 0.5 ns and its input bridge delay 37 ps, which is within the range of the kit's smallest cells driving the drivers' gates at ss. Both ss runs then ran through (clkphase 0 to 17.4 us, clkphase 0.25 to the end).
+- Tried on copies of the clkphase 0 run to 17.4 us: Gear integration, a largest step of 1.2 ns or 50 ns, minbreak of 1 and 10 ps, a d_cosim delay of 0.25 ns, an input bridge delay of 20 or 37 ps and logic output edges of 0.25 ns all stopped at a PHASE edge. The run went through with the bias tee replaced by 1 Ohm, with the logic outputs scaled by a fixed 1.62 V instead of v(VDD, VSS), and with output edges of 0.5 or 1 ns. Output edges of 0.5 ns then passed both ss runs and the first CI run's emi runs, but with the co-simulation's 1 ns tick (next entry) the clkphase 0.25 run at ss stopped again at the first PHASE edge (7.69 us).
+- Cause: Newton fails to converge at the instant a logic output steps, when the output is an ideal source whose value is the product of a bridge's ramp and the supply node behind the bias tee's inductor.
+- Fix: each output of the co-simulated view is a two-inverter buffer of the kit's inv_1 sizes on the logic's own VDD, driven by the bridge with 0.3 ns edges, as the cells' own output stages are. Both emi runs at ss then ran through (copies of the runs, the 1 ns tick).
+
+## CI time of the chopped configuration
+
+- Seen: the first CI run of the chopped configuration (commit 839ab46, 8 cores) took 1381 s for its spec check, against the 15 minutes that its share of CI may take. The logic on transistors cost 19 to 23 ms a point at about 600 points a microsecond, against the 8 ms and 540 points of the plan's estimate, and the six wake runs on transistors took 380 to 558 s each.
+- Cause: the extracted standard cells and the 5 ns steps that the logic on transistors needs.
+- Fix: wake co-simulates the logic, as the long benches do. PD resets the flops before the release, so the wake figure does not rest on the logic's own power-on state (the start-up rows hold that on transistors). At ss with vstep = 50 mV it gave 16.659 us against 16.661 us on transistors. The wake and start-up runs also stop after two settled pairs instead of three.
