@@ -6,7 +6,8 @@ specification's limits and the worst corner of each case (R1 to R12). The first 
 then reviewed with short runs on copies at crossings that the sign-off corners do not reach (R13 to
 R18). The drawn op-amp was reviewed with runs in the application's stress cases (R19 to R25), and
 the revised plan for the repairs, the stretch rows and the whole drawn macro by reading and hand
-calculation (R26 to R29). Each finding below has its failing case, its severity, the fix that was
+calculation (R26 to R29), and the plan of the chopper-stabilized version leeshift_chop likewise
+(R30 to R38). Each finding below has its failing case, its severity, the fix that was
 taken in, and the test or run that covers it.
 
 Figures are from the runs named in the last column. A figure that names no commit is from the run
@@ -344,3 +345,73 @@ from its own extraction (signoff/leeshift.toml) or the whole macro from one extr
        which prints no settling time at any corner. ``make fault-model`` (commit d5a32d2, both
        cells extracted with the slip): the rnet fault turns the model's figure from -3.27 to
        -29.11 uV at tt, and the transistors' from -3.33 to -29.03 uV.
+   * - R30
+     - serious
+     - CI time. With the logic on transistors at about 8 ms a point, the chopped rows alone would take about
+       27 minutes on 8 cores against the 15 allowed.
+     - The logic runs on transistors only in the short benches (supply, startup and function at tt).
+       The long benches, and wake since the first CI run (Design failures, section CI time of the chopped
+       configuration), co-simulate the same gate netlist in Icarus under d_cosim, with inverter outputs on
+       the logic's VDD into chop_drive. Demodulated figures use the first whole periods after the core has
+       settled.
+     - One offset sample at tt by ``signoff sim`` before the other benches were written, logic
+       co-simulated: 24.9 s of CPU for 19.5 us, 8338 time points (3.0 ms a point). The synthesised logic
+       alone on the kit's SPICE view at tt: 7.8 ms a point, against 0.023 ms co-simulated
+       (``make logic-check``). The whole configuration on 8 cores: @CHOPTIME@.
+   * - R31
+     - serious
+     - Wake with CHOP high and DIV low: chopping that starts only at the first boundary after release
+       ends the first pair at 23.7 us.
+     - The synchronised release is a period boundary that loads CHOP and DIV, DIV resets low, and the first
+       half after release lasts 96 cycles.
+     - Logic bench (RTL, Icarus): the first PHASE edge at exactly CLK edge 98 after each of three PD
+       releases. wake row: @WAKE@.
+   * - R32
+     - serious
+     - Power-on with PD low, CHOP low and CLK absent leaves the switches in their power-up state.
+     - CHOP low forces PH1 on and PH2 and PHASE low through gates after the registers, with no clock.
+     - Reset test (RTL, Icarus): power-on runs with PD low, CHOP low and no clock, and with CLK held high,
+       0 unknown outputs. startup_unchopped, 1 us ramp with CHOP low and CLK held low: @STARTUPU@.
+   * - R33
+     - serious
+     - PHASE that follows PH2 makes unequal windows, and an ADC sampling at a fixed rate keeps 4.3 % of
+       every constant at OUT in D.
+     - PHASE toggles every exactly 64 (or 128) cycles; each PHASE edge turns both pairs off and the new
+       pair turns on one cycle later. measure/chop.py samples at one rate locked to CLK.
+     - Logic bench: 59 halves of exactly 64 cycles and 78 of 128, counted high and low. tests/test_chop.py:
+       windows of 63 and 65 cycles keep exactly 16/374 of a constant, in both orders.
+   * - R34
+     - minor
+     - The switch NMOS with its body on VSS is in weak inversion at mid-supply at ss, -40 C, 1.62 V.
+     - Each input's NMOS sits in a deep n-well tub tied to that input, with l = 0.35 um for a lower
+       threshold.
+     - Resistance sweep on the schematic (switch design notes): 5.35 kOhm at mid-supply at ss, at most
+       7.03 kOhm over 0.6 to 1.2 V, conductance e-fold over no less than 331 mV; the reference gate with its
+       body on VSS gives 10.97 kOhm. emi and emi_bridge with mismatch in chop_switch alone have not run yet;
+       emi_bridge at every corner without mismatch: @EMIB@.
+   * - R35
+     - minor
+     - The plan's wording of the phase overlap could be read as a 73.7 ns overlap.
+     - Each PHASE edge turns both pairs off, and the new pair turns on one CLK cycle later.
+     - Logic bench: 144 gaps of exactly one cycle, PH1 and PH2 never on together. Switch drive run on the
+       schematic: at least 72.9 ns with neither pair on at the switch gates at every corner.
+   * - R36
+     - minor
+     - The logic draws about 8 uA, not 1 to 3 uA.
+     - Budget 10 uA.
+     - supply at tt with the logic's own current printed: @LOGICUA@.
+   * - R37
+     - minor
+     - The kit's standard-cell SPICE view has no junction areas and no wiring, and the synthesised netlist
+       lacks the flow's buffers.
+     - The standard cells are taken from the kit's layout, extracted with capacitance (parasitics = "c").
+       The routed netlist will replace the synthesised one once the flow exists.
+     - tests/test_chop_config.py holds the configuration's cell list equal to the synthesised one, each
+       with parasitics = "c". The logic's current at tt against R36's estimate: @LOGICUA@. The flow is not
+       built, so the routed netlist has not run yet.
+   * - R38
+     - minor
+     - VDDF's 2.5 us time constant leaves it low for a wake that releases PD soon after power-on.
+     - A PMOS across the filter resistor, on while PD is high, holds VDDF at VDD in power-down.
+     - Switch drive run on the schematic: VDDF within 1 % of VDD 1.03 and 1.08 us after the start of a 1 us ramp
+       with PD high at tt and ss, and 12.2 and 12.8 us with PD low. startup at ss with VDDF printed: @STARTUP@.

@@ -2,7 +2,7 @@
 
 leeshift is a hard-macro instrumentation amplifier on SKY130 for the sensor front end of an NFC tag. Its supply carries the 13.56 MHz carrier, and the macro keeps the input-referred DC shift that a 200 mV peak ripple on VDD causes below 10 mV, from 1.62 to 1.98 V and -40 to 85 C. It is a two-op-amp instrumentation amplifier with a gain of 10. Both op-amps use no-capacitor feedforward (NCFF) compensation, so the supply ripple has no Miller path to the output. A beta-multiplier bias with start-up and power-down switches that hold the output at REF complete it. Every circuit is a hand-written SPICE subcircuit in cells/.
 
-There are two versions. leeshift is the continuous-time macro described first, drawn and signed off on its extraction. leeshift_chop is the same macro with a system chopper at its inputs and a small SystemVerilog clock block, which removes the op-amps' offset, the common-mode errors and the input pairs' supply rectification after the tag's ADC demodulates OUT. It is a first cut on the schematic (section leeshift_chop, the chopper-stabilized version).
+There are two versions. leeshift is the continuous-time macro described first, drawn and signed off on its extraction. leeshift_chop is the same macro with a system chopper at its inputs and a small SystemVerilog clock block, which removes the op-amps' offset, the common-mode errors and the input pairs' supply rectification after the tag's ADC demodulates OUT. Its new blocks are a first cut on their schematics around the extracted core (section leeshift_chop, the chopper-stabilized version).
 
 ```
             R1 = 9 Ru       R2 = Ru        R3 = Ru        R4 = 9 Ru
@@ -68,7 +68,7 @@ On one extraction of the whole macro (signoff/leeshift_macro.toml), where the wi
 
 The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The rows marked "own" are the project's, for the application's stress cases. The common-mode range, which no row judges, is in the datasheet. The same benches at five crossings of the supply, temperature and passive ranges, and the review's limit cases, are in doc/verification.md; those runs are older and simulate the op-amps extracted and the other blocks on the schematic.
 
-What is not built or not met yet is listed in signoff/pending, which CI prints: the CMRR stretch row (best attempt 72.8 dB on the schematic; 80 dB needs a trim) and the chopper-stabilized version, which is not built. Once every block was extracted, the macro's shift (-3.6 uV at ss) became 5 % of each op-amp's own, and the input pairs' second-order model missed model_agreement at ss by 1.9 dB. The model now averages every device's current over the carrier period (Design failures, section Model agreement at ss with every block extracted). The datasheet, with every figure, its conditions and the run that made it, is [doc/datasheet.md](doc/datasheet.md).
+What is not built or not met yet is listed in signoff/pending, which CI prints: the CMRR stretch row (best attempt 72.8 dB on the schematic; 80 dB needs a trim), and for the chopper-stabilized version its clock block's flow, its layout, its model and its CMRR own row (section leeshift_chop). Once every block was extracted, the macro's shift (-3.6 uV at ss) became 5 % of each op-amp's own, and the input pairs' second-order model missed model_agreement at ss by 1.9 dB. The model now averages every device's current over the carrier period (Design failures, section Model agreement at ss with every block extracted). The datasheet, with every figure, its conditions and the run that made it, is [doc/datasheet.md](doc/datasheet.md).
 
 Planted faults, each a patch in tests/faults/ that signoff applies to a copy and must see fail:
 
@@ -123,9 +123,70 @@ DRC runs the kit's KLayout and Magic decks without the density and antenna rules
 | OUT | output | REF + 10 (INP - INN), 10 MOhm parallel 10 pF load; held at REF in power-down |
 | PD | input | power-down, active high |
 
+## leeshift_chop, the chopper-stabilized version
+
+leeshift_chop is the same macro with a system chopper at its inputs. Four switches between the INP and INN pins and the core's inputs swap the two inputs every half period, so OUT - REF reads +10 vid in one phase and -10 vid in the other, while the core's offset, its 1/f noise, every error that follows the input common mode and the input pairs' supply rectification keep their sign. The tag's ADC flips the sign of its samples in alternate phases, as PHASE tells it, and averages them over whole chopper periods, which removes those errors as far as the chopper is symmetric. The leeshift cell is used unchanged. This is a first cut: every new block is on transistors, and none is drawn yet.
+
+```
+                 +------------------+      +--------------------------------+
+  INP o--------->| chop_switch      |--a-->| INP                            |
+  INN o--------->|  PH1: INP->a,    |--b-->| INN      leeshift (unchanged)  |--o OUT
+                 |       INN->b     |      | REF  PD                        |
+                 |  PH2: INP->b,    |      +--------------------------------+
+                 |       INN->a     |         ^    ^
+                 +------------------+         |    |
+                    ^ PH1 PH1B PH2 PH2B     REF o  PD o---+
+                 +------------------+                     |
+                 | chop_drive       |  filtered rail VDDF |
+                 +------------------+                     |
+                    ^ ph1 ph2                             |
+                 +------------------+                     |
+  CLK o--------->| chop_clock (RTL) |<--------------------+
+  CHOP o-------->|  clock gate,     |
+  DIV o--------->|  divider, phases |-------------------------------------o PHASE
+                 +------------------+
+```
+
+| Block | File | Content |
+|---|---|---|
+| chop_switch | cells/chop_switch.spice | four equal lvt transmission gates; each input's NMOS sit in a deep n-well tub tied to that input, the PMOS in an n-well on VDDF |
+| chop_drive | cells/chop_drive.spice | 502 kOhm of res_high_po into 5.2 pF of MOS capacitance making VDDF, a PMOS that holds VDDF at VDD while PD is high, and four inverter drivers on VDDF |
+| chop_clock | rtl/chop_clock.sv | clock gate (the kit's dlclkp), PD synchroniser, CHOP and DIV synchronisers, the 7-bit divider and the registered PH1, PH2 and PHASE; 18 flops and 55 cells of sky130_fd_sc_hd after synthesis (design/chop_clock.tcl) |
+| leeshift_chop | cells/leeshift_chop.spice | the top level |
+
+The pins are leeshift's, and four more:
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | 13.56 MHz from the tag's clock recovery, locked to the carrier and to the ADC; needed while PD is low and CHOP is high |
+| CHOP | input | high: chopping. Low: PH1 held on with or without CLK, so the macro is leeshift with a switch in series with each input |
+| DIV | input | low: f_chop = CLK/128 (105.9 kHz, halves of 64 cycles, 4.72 us). High: CLK/256 (halves of 128 cycles) |
+| PHASE | output | low in PH1, high in PH2, registered on CLK |
+
+| Mode | PH1 | PH2 | PHASE |
+|---|---|---|---|
+| PD high | on | off | low; CLK is stopped by the clock gate |
+| PD low, CHOP low | on | off | low, with or without CLK |
+| PD low, CHOP high | on for 63 (or 127) cycles of PHASE's low half | on for 63 (or 127) cycles of its high half | halves of exactly 64 (or 128) CLK cycles; both switch pairs are off for the first cycle of each half |
+
+After PD falls, the first half lasts 96 cycles and the first PHASE edge comes 98 CLK cycles after PD, so that the ADC's first window opens once the core has settled. A change of DIV, and a rise of CHOP, act at the next period boundary. A fall of CHOP ends the current half at once, and the ADC drops that period.
+
+The ADC's contract, which measure/chop.py implements as the benches' demodulator:
+
+| Item | Value |
+|---|---|
+| Sample window | from t_blank = 3 us after each PHASE edge to the next PHASE edge, samples at one fixed rate locked to CLK (8 a CLK cycle in the benches) |
+| Demodulation | each sample of OUT - REF times +1 with PHASE low and -1 with PHASE high, averaged over whole chopper periods |
+| Result D | 10 vid; the shortest valid average is one pair of adjacent half periods, from the first PHASE edge after PD release |
+| Clock | the ADC and CLK come from the same carrier clock |
+
+The logic runs on transistors (the synthesised gates typed out by design/gate_spice.py, each standard cell taken from the kit's layout with its junctions and wiring) in the supply, startup and typical-corner function benches. The other benches run the same gate netlist in Icarus under ngspice's d_cosim, compiled with the kit's cell models and a 1 ns time precision, with inverter outputs on the logic's own VDD (Design failures, sections One analysis a run with the co-simulated logic, Steps taken back by ngspice under the co-simulation, Timestep too small at a PHASE edge under the co-simulation and CI time of the chopped configuration). The function bench is a command bench (measure/chop_run.py) that picks the view by corner. The RTL's own benches (benches/chop/logic/) run in Icarus.
+
+@RESULTS@
+
 ## Running it
 
-The project needs ngspice 45, Magic, Netgen, KLayout's Python module, the SKY130 kit under PDK_ROOT, Python 3.11, and `signoff`, the sign-off command installed on this machine. signoff runs every bench at the three corners and under mismatch, checks every drawn cell and the whole macro with the kit's DRC decks and netgen, checks the committed LEF, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off.
+The project needs ngspice 45 (with its Icarus co-simulation, ivlng), Magic, Netgen, KLayout's Python module, Icarus Verilog, Yosys, the SKY130 kit under PDK_ROOT, Python 3.11, and `signoff`, the sign-off command installed on this machine. signoff runs every bench at the three corners and under mismatch, checks every drawn cell and the whole macro with the kit's DRC decks and netgen, checks the committed LEF, and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed off.
 
 The function bench at the typical corner (the macro doing its job):
 
@@ -135,7 +196,12 @@ The input common-mode range, which no row judges (`--corner ss` or `ff` for the 
 
     signoff sim signoff/leeshift.toml cm_range --corner tt
 
-The tests, which first build build/venv from requirements.txt and draw every cell and the top level into build/gds, then run the measurement code's pytest suite, the whole sign-off run of each configuration in signoff/, and print the open items:
+The chopped macro's function at the typical corner, with the logic on transistors, and the clock block's own Icarus benches:
+
+    signoff sim signoff/leeshift_chop.toml function --corner tt --at vid=50m
+    signoff sim signoff/leeshift_chop.toml logic
+
+The tests, which first build build/venv from requirements.txt and draw every cell and the top level into build/gds, build the clock block's gates and co-simulation (`make logic`), then run the measurement code's pytest suite, the whole sign-off run of each configuration in signoff/, and print the open items:
 
     make test
 
@@ -146,6 +212,9 @@ Other targets:
 | Target | Does |
 |---|---|
 | `make layout` | draws every leaf and the top level into build/gds with the scripts in layout/ (KLayout's Python, from PYTHON_EXE), and the macro's LEF into build/lef |
+| `make logic` | synthesises rtl/chop_clock.sv to the kit's cells (build/chop/chop_clock_gates.v), types the gates out as a SPICE subcircuit (build/chop/chop_clock.spice) and compiles the co-simulation (build/chop/chop_clock_cosim.vvp) |
+| `make logic-check` | PHASE after PD release at tt, co-simulated and on the kit's SPICE view of the cells |
+| `design/chop/sweeps.sh` | the chopper switch's resistance, the drive's power-on, edges and rejection, on the schematic (switch design notes, doc/chop_design.md) |
 | `make lef` | copies the LEF just drawn over macro/leeshift.lef, the committed view that the leeshift_macro configuration holds equal to it |
 | `make layout-png` | renders doc/leeshift_layout.png, doc/ncff_opamp_layout.png and doc/ncff_opamp_b7_layout.png |
 | `make crossings` | function, dcgain, loop, wake, startup, supply, emi, emi_bridge, emirr and overload at five crossings of the ranges (design/crossings.toml), table in build/crossings.md |
@@ -166,10 +235,11 @@ These runs are outside CI. The crossing and limit-case runs fail if a run fails,
 
 | Folder | Contents |
 |---|---|
-| cells/ | one subcircuit a block: ncff_opamp, ncff_opamp_b7, bias, rnet, out_hold, and the top level leeshift |
+| cells/ | one subcircuit a block: ncff_opamp, ncff_opamp_b7, bias, rnet, out_hold, chop_switch, chop_drive, and the top levels leeshift and leeshift_chop |
+| rtl/ | chop_clock.sv, the chopped macro's clock block |
 | layout/ | one klayout.db script a cell (ncff_opamp.py draws both op-amps, rnet.py, bias.py, out_hold.py, and leeshift.py the top level with its LEF), the shared device helpers in devices.py, and the renderer |
 | macro/ | the macro's integration views: leeshift.lef, written by layout/leeshift.py, and the Verilog stub leeshift.v |
-| benches/ | one ngspice deck a bench, around benches/macro_fixture.inc (the bench conditions) |
+| benches/ | one ngspice deck a bench, around benches/macro_fixture.inc (the bench conditions); the chopped macro's in benches/chop/, around benches/chop/fixture.inc, with the co-simulated view of the clock block and its Icarus benches in benches/chop/logic/ |
 | measure/ | the measurement code that the benches' post scripts run |
 | model/ | the model and its command bench, with its block decks in benches/model/ |
 | tests/ | its tests, with inputs in tests/cases/ and the planted faults in tests/faults/ |

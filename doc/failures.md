@@ -210,7 +210,7 @@ The lead capacitor also changes A1's share of the supply rectification. At tt, A
 - Seen: the chopped emi runs at ss stopped with "Timestep too small" at a PHASE edge (17.11 us with clkphase 0, 17.13 and then 26.57 us with clkphase 0.25), with the step cut to 1.25e-12 of the largest step, while the same runs at tt and ff and the chopped offset run at ss ran through.
 - Tried on copies of the clkphase 0 run to 17.4 us: Gear integration, a largest step of 1.2 ns or 50 ns, minbreak of 1 and 10 ps, a d_cosim delay of 0.25 ns, an input bridge delay of 20 or 37 ps and logic output edges of 0.25 ns all stopped at a PHASE edge. The run went through with the bias tee replaced by 1 Ohm, with the logic outputs scaled by a fixed 1.62 V instead of v(VDD, VSS), and with output edges of 0.5 or 1 ns. Output edges of 0.5 ns then passed both ss runs and the first CI run's emi runs, but with the co-simulation's 1 ns tick (next entry) the clkphase 0.25 run at ss stopped again at the first PHASE edge (7.69 us).
 - Cause: Newton fails to converge at the instant a logic output steps, when the output is an ideal source whose value is the product of a bridge's ramp and the supply node behind the bias tee's inductor.
-- Fix: each output of the co-simulated view is a two-inverter buffer of the kit's inv_1 sizes on the logic's own VDD, driven by the bridge with 0.3 ns edges, as the cells' own output stages are. Both emi runs at ss then ran through (copies of the runs, the 1 ns tick).
+- Fix: each output of the co-simulated view is a two-inverter buffer of the kit's inv_1 sizes on the logic's own VDD, driven by the bridge with 0.3 ns edges, as the cells' own output stages are. Both emi runs at ss then ran through (copies of the runs, the 1 ns tick), and so did every emi run in CI at commit 7d6c352. The emi_bridge run at ss in that CI still stopped the same way at the PHASE edge at 35.99 us, so the cause is not removed, and that run stays open.
 
 ## CI time of the chopped configuration
 
