@@ -357,7 +357,7 @@ from its own extraction (signoff/leeshift.toml) or the whole macro from one extr
      - One offset sample at tt by ``signoff sim`` before the other benches were written, logic
        co-simulated: 24.9 s of CPU for 19.5 us, 8338 time points (3.0 ms a point). The synthesised logic
        alone on the kit's SPICE view at tt: 7.8 ms a point, against 0.023 ms co-simulated
-       (``make logic-check``). The whole configuration on 8 cores: @CHOPTIME@.
+       (``make logic-check``). The whole configuration on 8 cores: its spec check took 1011 s of a 1711 s CI run on a clean clone of commit 4d5facb, within the 30 minutes of the whole CI but over the 15 that the plan gives the chopped share.
    * - R31
      - serious
      - Wake with CHOP high and DIV low: chopping that starts only at the first boundary after release
@@ -365,13 +365,13 @@ from its own extraction (signoff/leeshift.toml) or the whole macro from one extr
      - The synchronised release is a period boundary that loads CHOP and DIV, DIV resets low, and the first
        half after release lasts 96 cycles.
      - Logic bench (RTL, Icarus): the first PHASE edge at exactly CLK edge 98 after each of three PD
-       releases. wake row: @WAKE@.
+       releases. wake row: 16.660 us at every corner and both steps (CI at commit 4d5facb, logic co-simulated).
    * - R32
      - serious
      - Power-on with PD low, CHOP low and CLK absent leaves the switches in their power-up state.
      - CHOP low forces PH1 on and PH2 and PHASE low through gates after the registers, with no clock.
      - Reset test (RTL, Icarus): power-on runs with PD low, CHOP low and no clock, and with CLK held high,
-       0 unknown outputs. startup_unchopped, 1 us ramp with CHOP low and CLK held low: @STARTUPU@.
+       0 unknown outputs. startup_unchopped, 1 us ramp with CHOP low and CLK held low: 4.40, 8.38 and 4.03 us, final level -2.93, -3.33 and -3.96 mV at tt, ss and ff (same CI).
    * - R33
      - serious
      - PHASE that follows PH2 makes unequal windows, and an ADC sampling at a fixed rate keeps 4.3 % of
@@ -388,7 +388,7 @@ from its own extraction (signoff/leeshift.toml) or the whole macro from one extr
      - Resistance sweep on the schematic (switch design notes): 5.35 kOhm at mid-supply at ss, at most
        7.03 kOhm over 0.6 to 1.2 V, conductance e-fold over no less than 331 mV; the reference gate with its
        body on VSS gives 10.97 kOhm. emi and emi_bridge with mismatch in chop_switch alone have not run yet;
-       emi_bridge at every corner without mismatch: @EMIB@.
+       emi_bridge at every corner without mismatch: 0.12 and 0.044 uV at tt and ff; the ss run is stopped by ngspice at a PHASE edge and stays open.
    * - R35
      - minor
      - The plan's wording of the phase overlap could be read as a 73.7 ns overlap.
@@ -399,7 +399,7 @@ from its own extraction (signoff/leeshift.toml) or the whole macro from one extr
      - minor
      - The logic draws about 8 uA, not 1 to 3 uA.
      - Budget 10 uA.
-     - supply at tt with the logic's own current printed: @LOGICUA@.
+     - supply at tt with the logic's own current printed: 8.24 uA at tt (11.6 uA at ff) against the 10 uA budget and the estimate of about 8 uA (same CI).
    * - R37
      - minor
      - The kit's standard-cell SPICE view has no junction areas and no wiring, and the synthesised netlist
@@ -407,11 +407,11 @@ from its own extraction (signoff/leeshift.toml) or the whole macro from one extr
      - The standard cells are taken from the kit's layout, extracted with capacitance (parasitics = "c").
        The routed netlist will replace the synthesised one once the flow exists.
      - tests/test_chop_config.py holds the configuration's cell list equal to the synthesised one, each
-       with parasitics = "c". The logic's current at tt against R36's estimate: @LOGICUA@. The flow is not
+       with parasitics = "c". The logic's current at tt against R36's estimate: 8.24 uA at tt (11.6 uA at ff) against the 10 uA budget and the estimate of about 8 uA (same CI). The flow is not
        built, so the routed netlist has not run yet.
    * - R38
      - minor
      - VDDF's 2.5 us time constant leaves it low for a wake that releases PD soon after power-on.
      - A PMOS across the filter resistor, on while PD is high, holds VDDF at VDD in power-down.
      - Switch drive run on the schematic: VDDF within 1 % of VDD 1.03 and 1.08 us after the start of a 1 us ramp
-       with PD high at tt and ss, and 12.2 and 12.8 us with PD low. startup at ss with VDDF printed: @STARTUP@.
+       with PD high at tt and ss, and 12.2 and 12.8 us with PD low. startup at ss with VDDF printed: no overlap, D settled 15.11 us after the ramp, VDDF 0.549 V at the ramp's end and 1.613 V when D settles (same CI).

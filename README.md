@@ -182,7 +182,33 @@ The ADC's contract, which measure/chop.py implements as the benches' demodulator
 
 The logic runs on transistors (the synthesised gates typed out by design/gate_spice.py, each standard cell taken from the kit's layout with its junctions and wiring) in the supply, startup and typical-corner function benches. The other benches run the same gate netlist in Icarus under ngspice's d_cosim, compiled with the kit's cell models and a 1 ns time precision, with inverter outputs on the logic's own VDD (Design failures, sections One analysis a run with the co-simulated logic, Steps taken back by ngspice under the co-simulation, Timestep too small at a PHASE edge under the co-simulation and CI time of the chopped configuration). The function bench is a command bench (measure/chop_run.py) that picks the view by corner. The RTL's own benches (benches/chop/logic/) run in Icarus.
 
-@RESULTS@
+Results of the chopped configuration, signoff/leeshift_chop.toml, from the CI run on a clean clone of commit 4d5facb (the leeshift core from its leaf extractions, chop_switch, chop_drive and the top level from their schematics). Its spec check took 1011 s of the run's 1711 s on 8 cores.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| function_tt, worst input error, logic on transistors (mV) | at most 6.75 | 0.402 | | | met |
+| function, worst input error (mV) | at most 6.75 | 0.402 | 0.417 | 0.439 | met |
+| gain_low / gain_high, demodulated chord gain | 9.85 to 10.15 | 9.912 to 9.933 over the three corners | | | met |
+| offset, abs(mean) + 3 sigma of 20 samples (mV) | within +-6 | 0.00041 | | | met |
+| emi_dc_shift, clkphase 0 / 0.25 (uV) | within +-10000 | 0.123 / 0.117 | -1.607 / -1.580 | 0.108 / 0.092 | met |
+| supply_current (uA) | at most 360 | 312.8 (logic 8.24) | | | met |
+| powerdown_current, CLK running (uA) | at most 1 | | | 0.432 | met |
+| wake, vstep = +-50 mV (us) | at most 20 | 16.660 | 16.660 | 16.660 | met |
+| logic_bench, logic_reset (count) | 0 | 0, 0 | | | met |
+| flow rows | | | | | not built (pending) |
+| cmrr, stretch, 20 samples (dB) | at least 80 | 96.56 to 116.91 | | | met, stretch |
+| offset_chopped (uV) | within +-25 | 0.41 | | | met (own row) |
+| cmrr_chopped, 20 samples (dB) | at least 100 | 96.56, 3 of 20 under; floor 102.9 in that sample | | | missed (own row, pending) |
+| emi_chopped, clkphase 0 / 0.25 (uV) | within +-5 | 0.123 / 0.117 | -1.607 / -1.580 | 0.108 / 0.092 | met (own row) |
+| emi_bridge, bridge on the disturbed VDD (uV) | within +-100 | 0.120 | not measured | 0.044 | open (own row, pending): ngspice stops at ss |
+| emirr (dB) | at least 30 | 33.12 | 31.73 | 34.72 | met (own row) |
+| unchopped, CHOP low (mV) | at most 6.75 | 0.293 | 0.333 | 0.396 | met (own row) |
+| startup_chop_overlap / _time / _level, 1 us ramp | 0, at most 20 us, within +-50 mV | | 0, 15.11 us, -4.68 mV | | met (own rows) |
+| startup_unchopped_time / _level, CHOP low, CLK held low | at most 20 us, within +-50 mV | 4.40 us, -2.93 mV | 8.38 us, -3.33 mV | 4.03 us, -3.96 mV | met (own rows) |
+
+Chopping takes the input pairs' rectification out of D. The emi shift is 0.1 to 1.6 uV against the unchopped macro's 2 to 4 uV, and with the bridge fed from the disturbed VDD it is 0.04 to 0.12 uV against 276 to 452 uV. The offset falls from +-3.5 mV to a fraction of a microvolt, and CMRR from 65 dB to 96.6 dB or better. EMIRR does not improve, as expected for a wave that is chopped like the signal. The demodulated gain is 0.7 to 0.9 % under 10 because the core's slow settling tail is still in the ADC's 1.7 us window at DIV low. The logic draws 8.24 uA at tt (11.6 uA at ff), inside the 10 uA budget at tt. The first PHASE edge comes 98 CLK cycles after PD falls, so the first valid pair ends 16.66 us after the release at every corner.
+
+What stays open for the chopped macro, in signoff/pending: the clock block's OpenROAD flow (its five locked rows), the layout of the new blocks, the model's switch term, the CMRR own row, and the emi_bridge run at ss, which ngspice stops at a PHASE edge (Design failures, section Timestep too small at a PHASE edge under the co-simulation). Not run yet: emi and emi_bridge with mismatch in chop_switch alone (R34), function on transistors at ss and ff, and the datasheet's chopped figures (gain against t_blank, DIV high, noise).
 
 ## Running it
 

@@ -216,3 +216,5 @@ With the model bench added, CI on a fresh clone of commit dc2114f (`bash .ci/run
 With the bridge, EMIRR and overload benches, A2's own cell and the dummy fault added, CI on a fresh clone of commit b60b497 (`bash .ci/run` with an empty HOME, 8 cores) took 627 s: 380 pytest tests, the sign-off run of signoff/leeshift.toml (SIGNOFF PASS, spec 444 s, all four planted faults caught in 131 s) and of signoff/ncff_opamp.toml (SIGNOFF PASS), within the 30 minutes that CI aims at. The clean-clone run before it, at commit 19fecf0, took 732 s and differed only in the startup bench's figure at ss (Design failures, section Start-up time read long from integration ringing).
 
 With every block drawn and the configurations bias, rnet, out_hold and leeshift_macro added, CI on a fresh clone of commit d5a32d2 (`bash .ci/run` with an empty HOME, 8 cores) took 820 s: 425 pytest tests, the sign-off run of signoff/leeshift.toml (SIGNOFF PASS, spec 464 s, all four planted faults caught in 166 s), of signoff/leeshift_macro.toml (SIGNOFF PASS, its pad-swap fault caught by lvs) and of signoff/ncff_opamp.toml, bias.toml, rnet.toml and out_hold.toml (SIGNOFF PASS each), within the 30 minutes that CI aims at.
+
+With the chopped configuration added, CI on a fresh clone of commit 4d5facb (`bash .ci/run` with an empty HOME, 8 cores) took 1711 s: 581 pytest tests, signoff/leeshift_chop.toml SIGNOFF OPEN with only pending rows failing (its spec check 1011 s, the planted logic fault caught), and every other configuration SIGNOFF PASS (signoff/leeshift.toml spec 398 s). The chopped share is over the 15 minutes that its plan allows, and the whole CI is within 30 minutes.
