@@ -42,7 +42,7 @@ The specification's rows and the project's own, from the leaf extractions (signo
 | pm_a2, A2 phase margin (deg) | at least 55 | 77.8 | 78.2 | 78.5 | met |
 | emi_dc_shift, input-referred (mV) | within +-10 | -0.0036 | -0.0039 | 0.0021 | met |
 | supply_current (uA) | at most 360 | 304.5 | | | met |
-| powerdown_current (uA) | at most 1 | | | 0.138 | met |
+| powerdown_current, VDD pin alone (uA) | at most 1 | | | 0.138 | met |
 | wake, vstep = +50 / -50 mV (us) | at most 20 | 3.89 / 4.61 | 6.22 / 8.25 | 3.07 / 4.82 | met |
 | startup_time, 1 us and 1 ms ramps (us) | at most 20 | 4.56 and 0 | 8.76 and 0 | 4.03 and 0 | met |
 | startup_level (mV) | within +-50 | -2.93 | -3.33 | -3.96 | met |
@@ -66,7 +66,7 @@ On one extraction of the whole macro (signoff/leeshift_macro.toml), where the wi
 | emi_bridge_a1 / _a2 (mV) | within +-5 | 0.866 / 0.502 | 1.297 / 1.036 | 0.542 / 0.092 | met (own rows) |
 | a1_peaking, V1 over INN above its 1 kHz value (dB) | at most 2.5 | 1.23 | 1.10 | 1.32 | met (own row) |
 
-The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The rows marked "own" are the project's, for the application's stress cases. The common-mode range, which no row judges, is in the datasheet. The same benches at five crossings of the supply, temperature and passive ranges, and the review's limit cases, are in doc/verification.md; those runs are older and simulate the op-amps extracted and the other blocks on the schematic.
+The corners are tt (1.80 V, 27 C), ss (1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). The rows marked "own" are the project's, for the application's stress cases. The power-down current is the VDD pin's alone. In power-down REF also supplies the op-amps' output-stage leakage, through the resistor array and the hold switch, which that figure leaves out. The start-up rows begin at the DC state with VDD at 0 V and REF and the inputs already at their levels. From a discharged macro, with every node at 0 V, the start-up takes longer at tt and ff. The common-mode range, which no row judges, is in the datasheet. The same benches at five crossings of the supply, temperature and passive ranges, and the review's limit cases, are in doc/verification.md; those runs are older and simulate the op-amps extracted and the other blocks on the schematic.
 
 What is not built or not met yet is listed in signoff/pending, which CI prints: the CMRR stretch row (best attempt 72.8 dB on the schematic; 80 dB needs a trim), and for the chopper-stabilized version its clock block's flow, its layout, its model and its CMRR own row (section leeshift_chop). Once every block was extracted, the macro's shift (-3.6 uV at ss) became 5 % of each op-amp's own, and the input pairs' second-order model missed model_agreement at ss by 1.9 dB. The model now averages every device's current over the carrier period (Design failures, section Model agreement at ss with every block extracted). The datasheet, with every figure, its conditions and the run that made it, is [doc/datasheet.md](doc/datasheet.md).
 
@@ -105,7 +105,7 @@ From the same CI run, each on its extraction:
 | ncff_opamp | drc clean, lvs 41 devices and 8 ports in each cell | opamp_pm 68.5, 71.3 and 65.2 deg at tt, ss and ff; opamp_pm_a2 (own) 81.9, 82.1 and 82.6 deg |
 | rnet | drc clean, lvs 43 devices and 6 ports | rnet_gain 9.991 to 10.011 over 50 mismatch samples at tt, against 9.85 to 10.15 |
 | bias | drc clean, lvs 32 devices and 7 ports | bias_start 3.46, 3.89 and 3.10 us at tt, ss and ff, against 20 us and the wake budget's 5 us (own row) |
-| out_hold | drc clean, lvs 2 devices and 6 ports | out_hold_leakage 2.6 pA at ff while OUT is held within 1 mV of REF; held level -0.50 and -0.49 mV at ss and ff, on-resistance 5.44 kOhm at ss, OUT-to-REF leakage with PD low 0.43 and 2.3 pA at 0.34 and 1.46 V (own rows) |
+| out_hold | drc clean, lvs 2 devices and 6 ports | out_hold_leakage 2.6 pA at ff while OUT is held within 1 mV of REF; held level -0.50 and -0.49 mV at ss and ff on the switch's own bench, with A2 alone on OUT (from its schematic) and the 10 MOhm load, on-resistance 5.44 kOhm at ss, OUT-to-REF leakage with PD low 0.43 and 2.3 pA at 0.34 and 1.46 V (own rows). In the macro the op-amps' leakage through the switch moves OUT further from REF, beyond 1 mV at ff with a 1.62 V supply (macro extracted, outside CI) |
 | leeshift_macro | drc clean, lvs 159 devices and 7 ports, lef (size, pins, cover) and rebuilt (the committed LEF equals the one drawn) | the whole macro's rows above |
 
 DRC runs the kit's KLayout and Magic decks without the density and antenna rules. Extraction gives devices and wiring capacitance (5148 fF in the whole macro) and no wire resistance.
@@ -119,8 +119,8 @@ DRC runs the kit's KLayout and Magic decks without the density and antenna rules
 | VDD | supply | 1.62 to 1.98 V, carries the 13.56 MHz ripple |
 | VSS | supply | ground and substrate |
 | INP, INN | input | bridge outputs, common mode near VDD/2, differential range +-50 mV |
-| REF | input | output reference, 0.9 V |
-| OUT | output | REF + 10 (INP - INN), 10 MOhm parallel 10 pF load; held at REF in power-down |
+| REF | input | output reference, 0.9 V. In power-down it also supplies the op-amps' output-stage leakage, through the resistor array and the hold switch, which the power-down current leaves out |
+| OUT | output | REF + 10 (INP - INN), 10 MOhm parallel at least 10 pF load; held at REF in power-down. The phase margins hold with the 10 pF load, and less load capacitance lowers A2's margin, so OUT needs at least 10 pF |
 | PD | input | power-down, active high |
 
 ## leeshift_chop, the chopper-stabilized version
@@ -192,7 +192,7 @@ Results of the chopped configuration, signoff/leeshift_chop.toml, from the CI ru
 | offset, abs(mean) + 3 sigma of 20 samples (mV) | within +-6 | 0.00041 | | | met |
 | emi_dc_shift, clkphase 0 / 0.25 (uV) | within +-10000 | 0.123 / 0.117 | -1.607 / -1.580 | 0.108 / 0.092 | met |
 | supply_current (uA) | at most 360 | 312.8 (logic 8.24) | | | met |
-| powerdown_current, CLK running (uA) | at most 1 | | | 0.432 | met |
+| powerdown_current, VDD pin alone, CLK running (uA) | at most 1 | | | 0.432 | met |
 | wake, vstep = +-50 mV (us) | at most 20 | 16.660 | 16.660 | 16.660 | met |
 | logic_bench, logic_reset (count) | 0 | 0, 0 | | | met |
 | flow rows | | | | | not built (pending) |

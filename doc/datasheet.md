@@ -8,7 +8,7 @@ It is a two-op-amp instrumentation amplifier, OUT = REF + 10 (INP - INN). Both o
 - Closed-loop bandwidth: 2.91 MHz at least (ss)
 - Supply: 1.62 to 1.98 V, one domain
 - Temperature: -40 to 85 C
-- Supply current: 304.5 uA typical, 0.14 uA in power-down at ff
+- Supply current: 304.5 uA typical. In power-down, 0.14 uA at ff into the VDD pin alone, and REF also supplies the op-amps' output-stage leakage
 - Hard macro: 369.15 x 363.815 um (0.134 mm2), pins on met4 at the edges, LEF and Verilog stub in macro/
 
 ## Pins
@@ -19,8 +19,8 @@ It is a two-op-amp instrumentation amplifier, OUT = REF + 10 (INP - INN). Both o
 | VSS | ground | inout | 0 V | ground and substrate |
 | INP | signal | input | common mode near VDD/2, INP - INN within +-50 mV | non-inverting input, bridge output |
 | INN | signal | input | as INP | inverting input, bridge output |
-| REF | signal | input | 0.9 V | output reference |
-| OUT | signal | output | REF + 10 (INP - INN), load 10 MOhm parallel 10 pF | output, held at REF while PD is high |
+| REF | signal | input | 0.9 V | output reference. In power-down it also supplies the op-amps' output-stage leakage, through the resistor array and the hold switch, which the power-down current leaves out |
+| OUT | signal | output | REF + 10 (INP - INN), load 10 MOhm parallel at least 10 pF | output, held at REF while PD is high. The phase margins hold with the 10 pF load, and less load capacitance lowers A2's margin, so OUT needs at least 10 pF |
 | PD | signal | input | 0 or VDD | power-down, active high |
 
 The macro is 369.15 x 363.815 um. Every pin is a met4 rectangle on the macro's edge, 1 um deep, with the origin at the lower left corner. From the LEF (macro/leeshift.lef, written by layout/leeshift.py):
@@ -47,10 +47,12 @@ Every figure below was simulated in the same surroundings, the specification's b
 | input common mode | Vcm | V | Vdd/2 |
 | source resistance of each input (5 kOhm bridge) | Rs | kOhm | 2.5 |
 | reference, through 100 Ohm | Vref | V | 0.9 |
-| output load | Rload, Cload | MOhm, pF | 10, 10 |
+| output load, Cload a minimum | Rload, Cload | MOhm, pF | 10, 10 |
 | PD, through 1 kOhm | PD | V | 0 |
 | process corner | Corner | | tt |
 | temperature | Temp | C | 27 |
+
+The phase margins hold with the 10 pF load. The load capacitance sets the NCFF output pole of A2, so less of it lowers A2's margin, and OUT needs at least 10 pF.
 
 The corners are those of the specification:
 
@@ -93,9 +95,9 @@ The whole sign-off run of the macro (run A) ended SIGNOFF PASS. Every row is met
 | pm_a2, A2 phase margin (deg) | A2 in its own loop in the macro | at least 55 | 77.8 | 78.2 | 78.5 | met |
 | emi_dc_shift, input-referred (mV) | 200 mV peak at 13.56 MHz on the VDD pin, vid = 0 | within +-10 | -0.0036 | -0.0039 | 0.0021 | met |
 | supply_current (uA) | PD low | at most 360 | 304.5 | not set | not set | met |
-| powerdown_current (uA) | PD high | at most 1 | not set | not set | 0.138 | met |
+| powerdown_current (uA) | PD high, current into the VDD pin alone, without the output-stage leakage that REF supplies | at most 1 | not set | not set | 0.138 | met |
 | wake, vid = +50 / -50 mV (us) | PD release until OUT stays within 1 % of its step | at most 20 | 3.89 / 4.61 | 6.22 / 8.25 | 3.07 / 4.82 | met |
-| startup_time, 1 us / 1 ms ramp (us) | VDD ramp from 0, PD low, vid = 50 mV, from the ramp's end | at most 20 | 4.56 / 0 | 8.76 / 0 | 4.03 / 0 | met |
+| startup_time, 1 us / 1 ms ramp (us) | VDD ramp from 0, PD low, vid = 50 mV, from the ramp's end, starting from the DC state with VDD at 0 V and REF and the inputs already at their levels. From a discharged macro it takes longer at tt and ff | at most 20 | 4.56 / 0 | 8.76 / 0 | 4.03 / 0 | met |
 | startup_level, 1 us / 1 ms ramp (mV) | final OUT - (REF + 0.5 V) | within +-50 | -2.93 / -2.93 | -3.33 / -3.33 | -3.96 / -3.96 | met |
 | model_agreement (dB) | model against transistors, DC shift at 200 mV, 13.56 MHz | within +-3 | -0.15 | +0.75 | +0.42 | met |
 | bandwidth, stretch (MHz) | closed-loop -3 dB | at least 1 | 3.54 | 2.91 | 4.00 | met, stretch |
@@ -154,13 +156,13 @@ Minimum and maximum are over tt, ss and ff, and typical is tt, unless the condit
 | ncff_opamp alone in A1's loop, phase margin | own harness | at least 55 | 65.2 | 68.5 | 71.3 | deg | extracted | B |
 | ncff_opamp_b7 alone in A2's loop, phase margin | own harness | at least 55 | 81.9 | 81.9 | 82.6 | deg | extracted | B |
 | Supply current | PD low, at ss from the loop bench's operating point | at most 360 at tt | 237.9 | 304.5 | 389.9 | uA | leaves extracted | A |
-| Power-down current | PD high, tt and ff (ss not run) | at most 1 at ff | | 0.0030 | 0.138 | uA | leaves extracted | A |
+| Power-down current | PD high, tt and ff (ss not run), into the VDD pin alone. REF also supplies the op-amps' output-stage leakage through the resistor array and the hold switch, which this figure leaves out | at most 1 at ff | | 0.0030 | 0.138 | uA | leaves extracted | A |
 | Bias start-up | PD release until IB1 and IB2 stay within 2 % of final, bias alone | at most 20, 5 own | 3.10 | 3.46 | 3.89 | us | extracted | H |
 | Wake-up time | vid = +-50 mV | at most 20 | 3.07 | 3.89 to 4.61 | 8.25 | us | leaves extracted | A |
-| Start-up time | 1 us VDD ramp | at most 20 | 4.03 | 4.56 | 8.76 | us | leaves extracted | A |
+| Start-up time | 1 us VDD ramp, from the DC state with VDD at 0 V and REF and the inputs at their levels. From a discharged macro it takes longer at tt and ff | at most 20 | 4.03 | 4.56 | 8.76 | us | leaves extracted | A |
 | Start-up level | 1 us and 1 ms ramps | within +-50 | -3.96 | -2.93 | -2.93 | mV | leaves extracted | A |
 | Overload recovery | INP at VDD for 20 us | | 7.09 | 8.79 | 12.59 | us | leaves extracted | A |
-| Output held in power-down | OUT - REF against the 10 MOhm load, ss -40 C and ff 85 C | within +-1 | -0.50 | | -0.49 | mV | extracted | H |
+| Output held in power-down | OUT - REF on the hold switch's own bench, with A2 alone on OUT (from its schematic) and the 10 MOhm load, ss -40 C and ff 85 C. In the macro the op-amps' leakage through the switch moves OUT further from REF, beyond 1 mV at ff with a 1.62 V supply (macro extracted, outside CI) | within +-1 | -0.50 | | -0.49 | mV | extracted | H |
 | Output hold switch on-resistance | ss | at most 10, own | | 5.44 | | kOhm | extracted | H |
 | Output hold leakage into VDD | power-down, ff, while OUT is held | at most 1 uA | | 2.6 | | pA | extracted | H |
 | Output hold leakage, OUT to REF | PD low, ff 85 C, OUT at 0.34 and 1.46 V | at most 10 nA, own | 0.43 | | 2.3 | pA | extracted | H |
